@@ -1,0 +1,40 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables rtl stimulus unit test calibrate clean
+
+all: rtl stimulus
+
+# SIZING TABLES
+tables:
+	$(PYTHON) sizing/tables.py --jobs 4
+
+# START-UP LOGIC FOR D_COSIM
+rtl: build/rtl/loira_cal
+
+build/rtl/loira_cal: rtl/loira_cal.sv benches/loira_cal_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ benches/loira_cal_cosim.sv rtl/loira_cal.sv
+
+# LINK STIMULUS
+stimulus: build/link/stimulus.txt
+
+build/link/stimulus.txt: tests/cases/link_pattern.txt benches/link_stimulus.py
+	$(PYTHON) benches/link_stimulus.py $< $@
+
+# TESTS
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+test: unit all
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+# CALIBRATION ON TRANSISTORS
+calibrate: all
+	$(PYTHON) benches/record_calibration.py signoff/loira.toml doc/calibration_runs.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,162 @@
+import math
+import os
+import re
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from measure import MeasureError, fourier_amplitude, law_error_db, mean_over, read_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+CARRIER_HZ = 140e9
+LEVELS = 8
+RAMP_CYCLES = 10
+SETTLE_CYCLES = 60
+AVERAGE_CYCLES = 20
+STEPS_PER_CYCLE = 140
+
+
+def top_deck(header, netlist):
+    includes = "\n".join(f".include {path}" for path in (
+        header, netlist, ROOT / "cells/loira_txcore.spice", ROOT / "cells/loira_top.spice",
+        ROOT / "benches/mission.inc"))
+    return f"""* loira_top at codes 00 and 11
+{includes}
+.param bits=0
+vd1p d1pemf 0 {{1.2 + 0.3 * (2 * bits - 1)}}
+rd1p d1pemf d1p 50
+vd1n d1nemf 0 {{1.2 - 0.3 * (2 * bits - 1)}}
+rd1n d1nemf d1n 50
+vd0p d0pemf 0 {{1.2 + 0.3 * (2 * bits - 1)}}
+rd0p d0pemf d0p 50
+vd0n d0nemf 0 {{1.2 - 0.3 * (2 * bits - 1)}}
+rd0n d0nemf d0n 50
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(rfout)
+tran 0.15p 400p 0 0.15p
+wrdata rfout00.dat v(rfout)
+alterparam bits = 1
+reset
+tran 0.15p 400p 0 0.15p
+wrdata rfout11.dat v(rfout)
+.endc
+.end
+"""
+
+
+def code_range(header, netlist, folder):
+    """RFOUT amplitudes of codes 00 and 11 at the corner, V peak."""
+    work = folder / "top"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "run.sp").write_text(top_deck(header, netlist))
+    with open(work / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice failed on loira_top, see {work / 'run.log'}")
+    amplitudes = []
+    for code in ("00", "11"):
+        time, rfout = read_wrdata(work / f"rfout{code}.dat", 1)
+        amplitudes.append(fourier_amplitude(time, rfout, CARRIER_HZ, AVERAGE_CYCLES))
+    return amplitudes
+
+
+def deck(amplitude, header, netlist):
+    period = 1 / CARRIER_HZ
+    start = SETTLE_CYCLES * period
+    stop = (SETTLE_CYCLES + AVERAGE_CYCLES) * period
+    step = period / STEPS_PER_CYCLE
+    ramp = RAMP_CYCLES * period
+    return f"""* loira_det static level, {amplitude:.6g} V peak at the node
+.include {header}
+.include {netlist}
+xdut rf vdet ibias vcc15 0 loira_det
+vcc vcc15 0 {{vcc15}}
+vvdd vdd 0 {{vdd}}
+* the reference current as loira_bias makes it, proportional to absolute temperature
+* over an rppd resistor; loira_bias itself stops the operating point at these tolerances
+bbias vcc15 ibias i={{100u * (temper + 273.15) / 300.15 * 260 / rsh_rppd}}
+* the idle sampler's open input switch; loira_sampler itself leaves its hold
+* capacitors floating at DC, which these tolerances cannot solve
+cswitch vdet 0 10f
+* the carrier fades in over a few cycles so the coupling capacitors get no DC kick
+bsrc src 0 v={2 * amplitude:.9g}*(time<{ramp:.6g} ? 0.5-0.5*cos({math.pi / ramp:.9g}*time) : 1)*sin({2 * math.pi * CARRIER_HZ:.9g}*time)
+rsrc src rf 50
+rload rf 0 50
+* The lowest level moves vdet by well under 0.1 mV, so Newton must converge far below
+* that: vntol of 1e-10 left 13 uV at that level, 0.8 dB of false law error. Gear with a
+* looser reltol leaves errors of a few microvolts.
+.options method=trap reltol=1e-6 abstol=1e-16 vntol=1e-12 chgtol=1e-18
+.control
+set num_threads=1
+save v(vdet) v(rf)
+tran {step:.6g} {stop:.9g} {start:.9g} {step:.6g}
+wrdata level.dat v(vdet) v(rf)
+.endc
+.end
+"""
+
+
+def level(amplitude, header, netlist, folder, index):
+    work = folder / f"level{index}"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "run.sp").write_text(deck(amplitude, header, netlist))
+    with open(work / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    text = (work / "run.log").read_text()
+    if done.returncode != 0 or re.search(r"^\s*Error|timestep too small", text, re.M | re.I):
+        raise RuntimeError(f"ngspice failed at {amplitude:.4g} V, see {work / 'run.log'}")
+    time, vdet, rf = read_wrdata(work / "level.dat", 2)
+    period = 1 / CARRIER_HZ
+    start = SETTLE_CYCLES * period
+    stop = start + AVERAGE_CYCLES * period
+    if time[-1] < stop * (1 - 1e-6):
+        raise RuntimeError(f"the run at {amplitude:.4g} V stopped early")
+    return mean_over(time, vdet, time[0], time[-1]), fourier_amplitude(time, rf, CARRIER_HZ, AVERAGE_CYCLES - 1)
+
+
+def law_error(a00, a11, header, netlist, folder):
+    """Run the baseline and eight levels from a00 to a11 (V peak at the node) and return the law error in dB."""
+    amplitudes = np.linspace(a00, a11, LEVELS)
+    baseline, _ = level(0.0, header, netlist, folder, 0)
+    outputs, nodes = [], []
+    # The tap loads the node a little, so the lowest level measures that loading
+    # and the higher levels drive the source harder to land on their amplitude.
+    loading = 1.0
+    for index, amplitude in enumerate(amplitudes, start=1):
+        output, node = level(amplitude / loading, header, netlist, folder, index)
+        if index == 1:
+            loading = node / amplitude
+        outputs.append(output)
+        nodes.append(node)
+        print(f"level {index}: node {node:.4f} V for {amplitude:.4f} V, vdet {output:.6f} V")
+    deltas = np.array(outputs) - baseline
+    powers = np.array(nodes) ** 2 / (2 * 50)
+    print(f"baseline vdet {baseline:.6f} V")
+    return law_error_db(powers, deltas)
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    a00, a11 = code_range(header, netlist, folder)
+    print(f"code 00 at {a00:.5f} V and code 11 at {a11:.5f} V peak on RFOUT")
+    if not 0 < a00 < a11:
+        raise ValueError(f"amplitudes out of order: {a00} and {a11}")
+    error = law_error(a00, a11, header, netlist, folder)
+    if not math.isfinite(error):
+        raise RuntimeError("law error is not a number")
+    print(f"law_error_db = {error:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError, MeasureError) as problem:
+        print(f"det_law: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,24 @@
+Loira detector step from code 00 to 11
+.include cells/loira_txcore.spice
+.include cells/loira_top.spice
+.include benches/mission.inc
+
+* DATA
+* both bits rise together at 400 ps, 20-80% in 20 ps
+vbit bit 0 pwl(0 0 383.3p 0 416.7p 1)
+ed1p d1pemf 0 value={1.2 + 0.3 * (2 * v(bit) - 1)}
+rd1p d1pemf d1p 50
+ed1n d1nemf 0 value={1.2 - 0.3 * (2 * v(bit) - 1)}
+rd1n d1nemf d1n 50
+ed0p d0pemf 0 value={1.2 + 0.3 * (2 * v(bit) - 1)}
+rd0p d0pemf d0p 50
+ed0n d0nemf 0 value={1.2 - 0.3 * (2 * v(bit) - 1)}
+rd0n d0nemf d0n 50
+
+.control
+set num_threads=1
+save v(vdet)
+tran 0.15p 1.2n 0 0.15p
+wrdata vdet.txt v(vdet)
+.endc
+.end

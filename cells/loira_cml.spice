@@ -1,0 +1,80 @@
+.subckt loira_cml inp inn frc sel lvl out outb vcc15 vdd gnd
+
+* INPUT TERMINATION
+* 50 ohm each side to vdd, which is the input common mode
+xrtermp inp vdd gnd rsil w=2u l=12.9u
+xrtermn inn vdd gnd rsil w=2u l=12.9u
+
+* PREAMPLIFIER
+* two pairs share the 250 ohm loads and sel picks the tail that runs, so the
+* output pair sees one source in mission mode and in calibration; the data pair
+* lifts the 300 mV single-ended input to a 500 mV swing, 20 um carries 1 mA a side
+xmprep prem inp tailinput gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
+xmpren prep inn tailinput gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
+* the forced pair sees full CMOS levels and steers completely
+xmfrcp prem frcp tailforce gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xmfrcn prep frcn tailforce gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xrprep vdd prep gnd rppd w=2u l=1.67u
+xrpren vdd prem gnd rppd w=2u l=1.67u
+* 2 mA each, eight times the bias diode
+xmtailinput tailinput gateinput gnd gnd sg13_lv_nmos w=64u l=0.26u ng=8 ad=12.2p as=14.6p pd=67u ps=83.6u
+xmtailforce tailforce gateforce gnd gnd sg13_lv_nmos w=64u l=0.26u ng=8 ad=12.2p as=14.6p pd=67u ps=83.6u
+
+* FORCED BIT
+xmfrcinvp frcn frc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfrcinvn frcn frc gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmfrcbufp frcp frcn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfrcbufn frcp frcn gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* OUTPUT HUB
+* the hub carries the replica, so an output whose pull-down is off sits at the
+* unit's Vbe plus degeneration and the core unit copies the replica current
+* four 50/0.5 um units carry the 1 mA mid-code DAC current, which keeps the
+* lvl node fast enough for a new trim code to settle within a clock cycle
+xmlvl lvl lvl vcc15 vcc15 sg13_hv_pmos w=200u l=0.5u ng=20 ad=38p as=41p pd=208u ps=228u
+* 17 units into the hub, 4.25 mA at mid code
+xmhub hub lvl vcc15 vcc15 sg13_hv_pmos w=850u l=0.5u ng=85 ad=163p as=163p pd=893u ps=893u
+* replica of one core switch with its 50 ohm degeneration; takes 1.75 mA
+xqreplica hub hub replicae gnd npn13G2 Nx=1
+xrreplica replicae gnd gnd rppd w=4u l=0.5u
+* holds the hub through output edges
+xchub hub gnd cap_cmim w=26u l=26u
+
+* OUTPUT LOADS
+* 220 ohm and 2.5 mA give 0.55 V, more than 0.3 V below the switch threshold
+* over the whole trim range
+xrloadp hub out gnd rppd w=2u l=1.44u
+xrloadn hub outb gnd rppd w=2u l=1.44u
+
+* OUTPUT PAIR
+* the on device works as a triode switch, so its tail sits below the output low
+* level; 10 um keeps the drain load on the core's switch bases small
+xmoutp outb prep tailout gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xmoutn out prem tailout gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xmtailout tailout bias gnd gnd sg13_lv_nmos w=80u l=0.26u ng=8 ad=15.2p as=18.2p pd=83u ps=104u
+
+* TAIL BIAS
+* one hub unit into a diode a tenth of the output tail, so the swing follows
+* the trimmed current
+xmbiasfeed bias lvl vcc15 vcc15 sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
+xmbias bias bias gnd gnd sg13_lv_nmos w=8u l=0.26u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
+xcbias bias gnd cap_cmim w=10u l=10u
+
+* SELECT
+* sel = 1 moves the tail bias from the input pair to the forced pair
+xmselinvp seln sel vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmselinvn seln sel gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpassdatan bias seln gateinput gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpassdatap bias sel gateinput vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmoffdata gateinput sel gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpassforcen bias sel gateforce gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpassforcep bias seln gateforce vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmoffforce gateforce seln gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* WIRE ESTIMATES
+cwout out gnd 6f
+cwoutb outb gnd 6f
+cwprep prep gnd 4f
+cwprem prem gnd 4f
+cwhub hub gnd 10f
+.ends loira_cml

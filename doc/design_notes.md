@@ -1,0 +1,107 @@
+# Design notes
+
+Each entry is a failure met while the first cut was built, with its cause and the fix.
+Figures name the bench and corner that gave them; all are from schematics.
+
+## Core and carrier
+
+- **LO+ sagged as units turned on.** With a 9 ohm pad source, LO+ fell 8% from code 00
+  to code 11, because an on unit loads the base node with about three times the
+  conductance of an off one. The code-11 step came out 16% short. We gave each unit a
+  twin on the complementary data whose collector goes to a dump load that copies the
+  amplifier input, so the base node always sees three units on and three off. LO+ now
+  moves 0.6% over the codes.
+- **Neutralization left 10 degrees of phase.** The Cbc feedthrough lags LO+ by the base
+  resistance, so a plain capacitor from LO- cancelled it only to 31 dB. A 150 ohm rppd
+  in series with each 2.1 fF cap_cmim copies the lag; with ideal LO drives the residue
+  fell from 37 uA to 8 uA.
+- **The lattice balun could not carry the core's capacitance at its design point.** The
+  six bases present 57 fF, more than the 33 fF shunt arm of a 50 ohm lattice. We moved
+  the arm reactance to 18 ohm and swamped both outputs with a few ohms of rsil, then
+  trimmed the LO- arm for the least code-00 output at tt and slow_hot together.
+- **The core compressed on a high load.** Each unit that turns on adds about 0.3 mS of
+  real conductance at the collectors, so into 115 ohm the code-11 level was 7% short
+  of three LSB steps (tx_levels tt, ratio_raw 0.896). The amplifier input now presents
+  47 ohm; ratio_raw is 0.95 at tt.
+- **Vbb from two diodes overstressed the upper devices.** With the plan's network the
+  upper Vce reached 1.71 V at tt and 1.74 V at fast_cold (tx_levels on that network).
+  A resistor in series with the diodes lifts Vbb to about 2.05 V; the highest Vce is
+  now 1.50 V at tt and 1.56 V at fast_cold.
+- **Kick capacitors did not speed the units.** Capacitors from the complementary data
+  into each middle node moved it the right way at each edge, but they loaded the
+  drivers with 100 fF and the detected rise grew from 55 to 59 ps (det_step tt). They
+  were removed; the middle-node capacitor went from 216 to 183 fF instead.
+- **The unit's turn-off tail is long.** After a unit turns off its current falls as
+  I/(1 + I t/(C VT)) with a time constant near 5 ps, so 2.5% of it remains 200 ps
+  later. The link eye is sampled at the middle of the detected symbol, which lies the
+  mean of the rise latency (118 ps) and the fall latency (67 ps) after the input's.
+
+## Drivers and trim
+
+- **The CML mux did not fit on 1.5 V.** A stacked select pair left no headroom under an
+  output that swings down to 0.45 V. The output pair now works as a triode switch whose
+  tail sits below the output low level, and the data and forced pairs share a
+  preamplifier on vdd.
+- **Partial steering would have shifted the high level.** An output pair driven by the
+  raw 300 mV input leaves 2% of its tail in the off side, which pulls the unit current
+  down by 10%. The preamplifier's 500 mV swing leaves 0.16%, and in both modes the
+  output pair sees the same levels.
+- **The lvl node was too slow for the trim.** A 17:1 hv PMOS mirror from 250 uA put
+  4 pF on lvl, a 3.6 ns time constant. The DAC now carries 1 mA at mid code into four
+  hv units, so a new code settles within the two cycles the search leaves it.
+- **The forced pair loaded the outputs.** Two output pairs put 40 fF of drain on each
+  switch base and the driver edge took 45 ps. Moving the forced pair into the
+  preamplifier cut the edge to 32 ps.
+
+## Detector and sampler
+
+- **The sampler's follower could not take vdet.** An sg13_lv source follower needs
+  about 0.8 V at its gate, while vdet sits at 0.83 V at tt and lower at other corners.
+  vdet now reaches the follower through 2 pF, and during reset a clamp sets the
+  follower's gate from a replica so its output sits 0.2 V above ground at code 00.
+- **The sampler slowed the link.** With the clamp closed, vdet carried the restore
+  node; with it open, the follower's gate. The detected rise was 73 ps and then 49 ps
+  (det_step tt). A switch now disconnects the sampler whenever sel is low; the rise is
+  37 ps at tt.
+- **det_law was dominated by solver error at the lowest level.** Code 00 moves vdet by
+  about 70 uV, and with vntol at 1e-10 the run left 13 uV of error, 0.8 dB of false law
+  error (det_law tt). vntol is now 1e-12. At these tolerances loira_bias's start-up
+  loop and the sampler's floating hold capacitors stop the operating point, so det_law
+  feeds the detector a PTAT current scaled by the rppd sheet resistance and loads vdet
+  with the idle sampler's switch capacitance.
+
+## Amplifier
+
+- mu fell to about 1 below the band, because the DC block alone leaves the output
+  lossless there. A pad-return inductor with 2.2 ohm to ground fixed it.
+- A conjugate interstage lost about half the power, since it needs a network Q near 7
+  between 400 and 8 ohm. The interstage is now low impedance.
+- At peak-fT density the amplifier compressed 0.37 dB at +5 dBm. Both stages now run
+  at 1.2 to 1.6 mA per emitter, giving 0.12 dB.
+- Stability rested on inductor loss (mu 0.2 at 75 GHz with Q 30 at fast_cold). Kit
+  resistors in the base returns hold mu above 1.1 for Q up to 30.
+
+## Reference
+
+- The start-up device first fed only 4 uA, and the 5 to 10 pF of mirror gates, dragged
+  up by the 1 us ramp, held the core off until the end of the ramp. A 4/2 um device
+  feeding 15 to 20 uA starts the core at about 1.2 V.
+
+## Calibration sequence
+
+- **The strobe could not share a cycle with the next bit.** Every cycle of a bit
+  writes one of the three hold capacitors, so a comparison at the start of the next
+  bit's 00 cycle raced the 00 sample. The search uses a fourth, compare cycle per bit,
+  with code 01 held so no sampled node moves, which makes 40 cycles for both passes.
+
+## Open
+
+- **The output level spreads 13 dB over the corners.** Code 11 at RFOUT runs from
+  -4 dBm at slow_hot to +10 dBm at fast_cold (tx_levels), because the npn13G2's fT runs
+  from 257 to 491 GHz and the amplifier's gain from 7 to 18 dB. A PTAT bias for the
+  amplifier moved it by under 1 dB. The detector cannot serve a 23 to 525 mV span,
+  which leaves eye_step at the slow corners and det_law at fast_cold unmet. An output
+  level trim at start-up is the fix we expect.
+- **The balun self-heats.** After a 00-to-11 step the detected level creeps up 7.6% over
+  12 ns, because the balun devices heat from the rectified current and the replica
+  does not.
