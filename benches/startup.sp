@@ -42,6 +42,11 @@ vt0 t0 0 0
 
 rload rfout 0 50
 
+* at slow_cold and a reltol of 1e-4 the operating point fails to converge and
+* falls back on a transient that ends in the zero-current state; 1e-3 is ample
+* for a 5% limit
+.options reltol=1e-3
+
 xtop lo d1p d1n d0p d0n sel frc1 frc0 clamp s00 s11 s01 swp cclk t4 t3 t2 t1 t0 q rfout vdet vcc25 vcc15 vdd 0 loira_top
 
 .control

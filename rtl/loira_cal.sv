@@ -48,11 +48,13 @@ module loira_cal #(
   logic [VOTE_BITS-1:0] votes_total;
   logic [4:0] decided;
   logic [5:0] sum;
+  logic [4:0] mean;
 
   assign too_high = cmp ^ swp;
   assign votes_total = votes + VOTE_BITS'(too_high);
   assign decided = (votes_total > VOTE_BITS'(TRIALS / 2)) ? (code & ~(5'b1 << bit_index)) : code;
   assign sum = {1'b0, code_first} + {1'b0, decided} + 6'd1;
+  assign mean = sum[5:1];
 
   // NEXT STATE
   always_comb begin
@@ -93,7 +95,7 @@ module loira_cal #(
           end else begin
             second_next = decided;
             endstop_next = endstop || (decided == 5'd0) || (decided == 5'd31);
-            trim_next = sum[5:1];
+            trim_next = mean;
             phase_next = FINISH;
           end
         end

@@ -1,0 +1,53 @@
+# Loira datasheet
+
+Loira is a PAM-4 RF-DAC transmitter macro for 140 GHz in IHP SG13G2. It takes a
+0 dBm carrier and two CML data bits and drives four amplitude levels into 50 ohm.
+At start-up it trims its LSB level so that the three amplitude steps are equal.
+
+## Supplies and conditions
+
+| supply | nominal | use |
+|---|---|---|
+| vcc25 | 2.5 V +-5% | stacked core and its Vbb network |
+| vcc15 | 1.5 V +-5% | drivers, reference, amplifier, detector |
+| vdd | 1.2 V +-5% | trim DACs, drivers' preamplifiers, sampler, comparator, logic |
+
+Temperature -40 to 105 C. Figures are in the README, with the bench and corner of each.
+
+## Ports of loira_top
+
+| port | direction | level |
+|---|---|---|
+| lo | in | carrier, 0 dBm at 140 GHz from 50 ohm |
+| d1p, d1n, d0p, d0n | in | CML data, 600 mVppd at 1.2 V common mode, 50 ohm to vdd on chip |
+| sel | in | 1 while the start-up logic forces codes and uses the sampler |
+| frc1, frc0 | in | forced code while sel is 1 |
+| clamp | in | restores the sampler's DC level; high during reset |
+| s00, s11, s01 | in | sampler track controls for codes 00, 11 and 01 |
+| swp | in | swaps the comparator inputs in the second pass |
+| cclk | in | comparator strobe, high for one cycle |
+| t4 to t0 | in | LSB trim code, 1.2 V CMOS |
+| q | out | comparator decision, held by an SR latch |
+| rfout | out | 50 ohm single-ended, DC blocked |
+| vdet | out | detector output for test |
+| vcc25, vcc15, vdd, gnd | supply | |
+
+The start-up logic, loira_cal, drives sel to cclk and the trim, and reads q.
+
+## Start-up logic
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | up to 1 GHz |
+| rst_n | in | asynchronous reset, active low |
+| cmp | in | q of the comparator |
+| sel, frc1, frc0, clamp, s00, s11, s01, swp, cclk | out | as above |
+| trim[4:0] | out | 16 during the search's start and the final mean afterwards |
+| done | out | the search has finished |
+| endstop | out | a pass ended at code 0 or 31, so the swap no longer cancels the offset |
+| code_first[4:0], code_second[4:0] | out | the code each pass found |
+
+Each bit takes four cycles: code 00 while s00 tracks, code 11 while s11 tracks, code 01
+while s01 tracks, and a compare cycle with code 01 held while cclk strobes. Five bits
+and two passes take 40 cycles. The parameter TRIALS repeats each comparison and decides
+by majority; it is 1 in the transistor runs.
