@@ -4,7 +4,8 @@ module loira_cal_cosim (
     input  logic [2:0]  inputs,   // clk rst_n cmp
     output logic [25:0] outputs   // sel frc1 frc0 clamp s00 s11 s01 swp cclk trim[4:0] done endstop first[4:0] second[4:0]
 );
-  loira_cal logic_under_test (
+  // transistor runs are noiseless, so one comparison a bit is enough
+  loira_cal #(.TRIALS(1)) logic_under_test (
       .clk(inputs[2]),
       .rst_n(inputs[1]),
       .cmp(inputs[0]),

@@ -27,6 +27,9 @@ xrcb ibias cb_base gnd rppd w=0.5u l=1.67u                     ; 1 kohm
 xccb cb_base gnd cap_cmim w=15u l=15u                          ; 340 fF, grounds the base at 140 GHz
 xrload vcc15 balun_out gnd rppd w=2u l=2.04u                   ; 300 ohm, 0.32 V drop at 27 C, 0.40 V at slow_hot
 cwout balun_out gnd 5f                                         ; wire estimate
+* first of the two low-pass poles, with the 300 ohm load; the second is vdet's
+* divider with its load
+xcpole balun_out gnd cap_cmim w=2.5u l=2.5u                     ; 10 fF
 
 * REPLICA
 * Same devices, bias and load with no carrier. rsil stands in for the loss of the choke.
@@ -38,6 +41,7 @@ xcrcb replica_cb_base gnd cap_cmim w=15u l=15u                 ; 340 fF
 xrremitter replica_emitter gnd gnd rsil w=2u l=2.36u           ; 12.6 ohm
 xrrload vcc15 replica_out gnd rppd w=2u l=2.04u                ; 300 ohm
 cwreplica replica_out gnd 5f                                   ; wire estimate
+xcpolereplica replica_out gnd cap_cmim w=2.5u l=2.5u            ; 10 fF, keeps the replica's pole equal
 
 * GAIN
 * Emitter-coupled pair between balun and replica. Nx=1 keeps the Miller load on

@@ -86,16 +86,16 @@ the table keeps the case, its severity, the fix and the test or run that covers 
        injected voltage; the model adds the measured threshold shift.
      - model threshold_shift (not built yet); calibrate at tt.
    * - Second review, 1
-     - At slow_hot the detector noise in a 1 GHz bandwidth is about 1.2 mV rms
-       per sample, 11% of V01 - V00 at one sigma, against 2% budgeted; the
-       transient runs are noiseless.
+     - The detector's noise makes single-shot trim decisions several times worse
+       than budgeted. The det_noise run gives 1.9 to 3.1 mV rms a sample over the
+       corners (2.4 mV at tt) in the 0.25 to 1.6 GHz band that the samples of one
+       bit do not share, against about 0.4 mV of V01 - Vth a trim code at tt.
      - medium
-     - The logic decides each bit by majority over TRIALS comparisons (a
-       parameter, 1 in the transistor run); the count is to be sized from a
-       .noise run of the detector and the model is to print its worst ratio over
-       many noise seeds.
-     - model noise seeds (not built yet); logic bench with TRIALS above 1 (not
-       built yet).
+     - The logic decides each bit by majority over TRIALS comparisons, 127 by
+       default from that run, which takes the search to about 5 us; the
+       noiseless transistor run uses 1. The model is to print its worst ratio
+       over many noise seeds.
+     - det_noise (estimate from .noise); model noise seeds (not built yet).
    * - Second review, 2
      - With Vbb at 1.6 V the upper devices see 1.8 V Vce at code 11, above the
        card's 1.6 V, at every corner.

@@ -1,6 +1,8 @@
 // Start-up search of the LSB trim: two successive-approximation passes, the second swapped, and their mean.
 module loira_cal #(
-    parameter int TRIALS = 1  // comparisons a bit, decided by majority; odd
+    // Comparisons a bit, decided by majority; odd. The detector carries about 2.4 mV rms
+    // a sample at tt (det_noise) against 0.4 mV of V01 - Vth a trim code.
+    parameter int TRIALS = 127
 ) (
     input  logic       clk,
     input  logic       rst_n,

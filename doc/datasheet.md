@@ -49,5 +49,6 @@ The start-up logic, loira_cal, drives sel to cclk and the trim, and reads q.
 
 Each bit takes four cycles: code 00 while s00 tracks, code 11 while s11 tracks, code 01
 while s01 tracks, and a compare cycle with code 01 held while cclk strobes. Five bits
-and two passes take 40 cycles. The parameter TRIALS repeats each comparison and decides
-by majority; it is 1 in the transistor runs.
+and two passes take 40 cycles a trial. The parameter TRIALS repeats each comparison and decides
+by majority. It is 127 by default, from the detector's noise in det_noise, which makes
+the search about 5 us long; the noiseless transistor runs use 1.

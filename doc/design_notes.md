@@ -94,6 +94,11 @@ Figures name the bench and corner that gave them; all are from schematics.
   bit's 00 cycle raced the 00 sample. The search uses a fourth, compare cycle per bit,
   with code 01 held so no sampled node moves, which makes 40 cycles for both passes.
 
+- **One comparison a bit is far too noisy.** The det_noise run (an estimate from
+  .noise) gives 2.4 mV rms a sample at tt in the band that the three samples of a bit
+  do not share, while one trim code moves V01 - Vth by about 0.4 mV. The logic now
+  decides each bit by majority over TRIALS comparisons, 127 by default.
+
 ## Open
 
 - **The output level spreads 13 dB over the corners.** Code 11 at RFOUT runs from
