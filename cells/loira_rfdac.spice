@@ -7,11 +7,11 @@ xrtop vcc25 vbias gnd rppd w=1u l=3.3u
 xrstack vbias stack1 gnd rppd w=1u l=2.4u
 xqbias1 stack1 stack1 stack2 gnd npn13G2 Nx=1
 xqbias2 stack2 stack2 gnd gnd npn13G2 Nx=1
-* decoupling, 3.6 ohm at 140 GHz
+* decoupling, 2.3 ohm at 140 GHz
 xcbias vbias gnd cap_cmim w=18u l=18u
 
 * BASE FEED
-* 1 kohm keeps the feed far above the 30 ohm LO+ node
+* 1 kohm keeps the feed far above the few-ohm LO+ node
 xrfeed vbias lop gnd rppd w=1u l=3.6u
 
 * MSB UNIT A

@@ -70,6 +70,20 @@ Figures name the bench and corner that gave them; all are from schematics.
   feeds the detector a PTAT current scaled by the rppd sheet resistance and loads vdet
   with the idle sampler's switch capacitance.
 
+- **The detector's residue was marginal at slow_hot.** With the sampler switched out of
+  vdet the carrier residue fell to 19.95 dB there (det_step). A 10 fF cap_cmim on the
+  balun output and its replica makes the first of the two low-pass poles; the residue
+  is 23.5 dB at slow_hot and the rise 41.6 ps at tt.
+
+- Mirror tails for the detector's gain pair saturated at slow_hot (0.12 V across them),
+  and their base current moved the shared bias node. The tails are resistors.
+- Balun devices at low current density compressed the rectified current (-0.6 dB at
+  fast_cold with Nx = 2). They are Nx = 1 at about 0.55 mA.
+- Too little DC drop at the gain pair's output compressed it by 0.9 dB at fast_cold;
+  a divider load keeps its Vce at 0.36 V or more.
+- An Nx = 2 gain pair put enough Miller load on the balun output to slow the rise to
+  30 to 38 ps in the block bench; Nx = 1 halves it.
+
 ## Amplifier
 
 - mu fell to about 1 below the band, because the DC block alone leaves the output
@@ -82,6 +96,12 @@ Figures name the bench and corner that gave them; all are from schematics.
   resistors in the base returns hold mu above 1.1 for Q up to 30.
 
 ## Reference
+
+- At slow_cold the operating point of the whole transmitter converges only through
+  ngspice's transient fallback at a reltol of 1e-4. In the start-up bench that ended
+  in the reference's zero-current state and a false error of 2.5e14%; the bench runs
+  at a reltol of 1e-3, which the 5% limit allows. The other benches' fallbacks end in
+  the running state.
 
 - The start-up device first fed only 4 uA, and the 5 to 10 pF of mirror gates, dragged
   up by the 1 us ramp, held the core off until the end of the ramp. A 4/2 um device
@@ -101,12 +121,20 @@ Figures name the bench and corner that gave them; all are from schematics.
 
 ## Open
 
-- **The output level spreads 13 dB over the corners.** Code 11 at RFOUT runs from
-  -4 dBm at slow_hot to +10 dBm at fast_cold (tx_levels), because the npn13G2's fT runs
-  from 257 to 491 GHz and the amplifier's gain from 7 to 18 dB. A PTAT bias for the
-  amplifier moved it by under 1 dB. The detector cannot serve a 23 to 525 mV span,
-  which leaves eye_step at the slow corners and det_law at fast_cold unmet. An output
-  level trim at start-up is the fix we expect.
+- **The output level spreads 13.6 dB over the corners.** Code 11 at RFOUT runs from
+  -3.9 dBm at slow_hot to +9.8 dBm at fast_cold (tx_levels), because the npn13G2's
+  fT runs from 257 to 491 GHz and the amplifier's gain from 7 to 18 dB (pa_sp). The
+  detector cannot serve the resulting 13 to 520 mV span, which leaves eye_step and
+  det_rise unmet at the slow corners and det_law_low at fast_cold. Attempts so far,
+  each from tx_levels:
+  - A 0.5 dB input pad in place of 2 dB and 1 dB more drive from the lattice moved
+    slow_hot from -5.7 to -3.9 dBm, and every corner with it.
+  - 15% more amplifier current raised slow_hot by 0.24 dB; 10% more unit current by
+    0.22 dB.
+  - A PTAT amplifier bias left fast_cold at +9.6 dBm, and a reference fed from vcc25
+    at +9.7 dBm.
+
+  An output level trim at start-up is the fix we expect.
 - **The balun self-heats.** After a 00-to-11 step the detected level creeps up 7.6% over
   12 ns, because the balun devices heat from the rectified current and the replica
   does not.
