@@ -3,7 +3,7 @@ loira_bias block bench
 * DEVICE UNDER TEST
 * The dc value sets the operating point run and the pwl sets the ramp from zero.
 vcc vcc 0 dc {vcc15} pwl(0 0 1u {vcc15} 2u {vcc15})
-xdut core_out det_out dac_out vcc 0 loira_bias
+xdut core_out det_out dac_out level_out vcc 0 loira_bias
 vprobe_core core_out core 0
 vprobe_det det_out det 0
 vprobe_dac dac_out dac 0
@@ -11,21 +11,24 @@ vprobe_dac dac_out dac 0
 * NEXT STAGE STAND-INS
 xload_core core core 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xload_dac dac dac 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload_level level_out level_out 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xload_det det det det_emitter 0 npn13G2 Nx=1
 xr_det det_emitter 0 0 rppd w=1u l=3.6u
 
 * OUTPUT RESISTANCE COPIES
 * Two more copies hold every output at 0.4 V and at 1.0 V.
 vcc_low vcc_low 0 dc {vcc15}
-xlow core_low det_low dac_low vcc_low 0 loira_bias
+xlow core_low det_low dac_low level_low vcc_low 0 loira_bias
 vlow_core core_low 0 0.4
 vlow_det det_low 0 0.4
 vlow_dac dac_low 0 0.4
+vlow_level level_low 0 0.4
 vcc_high vcc_high 0 dc {vcc15}
-xhigh core_high det_high dac_high vcc_high 0 loira_bias
+xhigh core_high det_high dac_high level_high vcc_high 0 loira_bias
 vhigh_core core_high 0 1.0
 vhigh_det det_high 0 1.0
 vhigh_dac dac_high 0 1.0
+vhigh_level level_high 0 1.0
 
 .options method=gear reltol=1e-4
 .save v(core) v(det) v(dac) i(vcc) i(vprobe_core) i(vprobe_det) i(vprobe_dac)

@@ -7,7 +7,7 @@
 icore core 0 dc 0 sin(0 {drive} {carrier})
 ccore core 0 22f
 vsense core in 0
-xamplifier in out vcc25 vcc15 0 loira_pa
+xamplifier in dump out vcc25 vcc15 0 loira_pa
 rload out 0 50
 vsupply25 vcc25 0 {vcc25}
 vsupply15 vcc15 0 {vcc15}
@@ -16,14 +16,14 @@ vsupply15 vcc15 0 {vcc15}
 icore_small core_small 0 dc 0 sin(0 {drive/10} {carrier})
 ccore_small core_small 0 22f
 vsense_small core_small in_small 0
-xamplifier_small in_small out_small vcc25_small vcc15_small 0 loira_pa
+xamplifier_small in_small dump_small out_small vcc25_small vcc15_small 0 loira_pa
 rload_small out_small 0 50
 vsupply25_small vcc25_small 0 {vcc25}
 vsupply15_small vcc15_small 0 {vcc15}
 
 * SAME WITH NO DRIVE
 ccore_idle in_idle 0 22f
-xamplifier_idle in_idle out_idle vcc25_idle vcc15_idle 0 loira_pa
+xamplifier_idle in_idle dump_idle out_idle vcc25_idle vcc15_idle 0 loira_pa
 rload_idle out_idle 0 50
 vsupply25_idle vcc25_idle 0 {vcc25}
 vsupply15_idle vcc15_idle 0 {vcc15}

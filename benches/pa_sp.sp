@@ -9,7 +9,7 @@ vport2 out 0 dc 0 ac 1 portnum 2 z0 50
 vsupply25 vcc25 0 {vcc25}
 vsupply15 vcc15 0 {vcc15}
 
-xamplifier in out vcc25 vcc15 0 loira_pa
+xamplifier in dump out vcc25 vcc15 0 loira_pa
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt loira_bias iptat_core iptat_det iref_dac vcc15 gnd
+.subckt loira_bias iptat_core iptat_det iref_dac iref_level vcc15 gnd
 
 * DELTA-VBE CORE
 * The pmos mirror forces equal currents into one unit and eight units, so the
@@ -26,6 +26,7 @@ xm_feed core_base mirror_gate vcc15 vcc15 sg13_hv_pmos w=200u l=2u ng=10 as=44p 
 * OUTPUTS
 xm_core iptat_core mirror_gate vcc15 vcc15 sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u  ; 50 uA
 xm_dac iref_dac mirror_gate vcc15 vcc15 sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u    ; 50 uA
+xm_level iref_level mirror_gate vcc15 vcc15 sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u  ; 50 uA
 xm_det1 iptat_det mirror_gate vcc15 vcc15 sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u  ; 100 uA in two units
 xm_det2 iptat_det mirror_gate vcc15 vcc15 sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
 

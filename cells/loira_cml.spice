@@ -71,10 +71,4 @@ xmpassforcen bias sel gateforce gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0
 xmpassforcep bias seln gateforce vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmoffforce gateforce seln gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* WIRE ESTIMATES
-cwout out gnd 6f
-cwoutb outb gnd 6f
-cwprep prep gnd 4f
-cwprem prem gnd 4f
-cwhub hub gnd 10f
 .ends loira_cml

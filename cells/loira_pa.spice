@@ -1,4 +1,4 @@
-.subckt loira_pa in out vcc25 vcc15 gnd
+.subckt loira_pa in dump out vcc25 vcc15 gnd
 
 * CORE LOAD CHOKE
 * The core collectors sit at vcc25 through this choke, so it also tunes out their 22 fF.
@@ -6,6 +6,12 @@
 * impedance; at 115 ohm the code-11 level came out 7% short of three LSB steps.
 lcore in core_loss 25p ; with xcin and the stage 1 input leaves about 47 ohm real at in, Q 15 at 140 GHz
 rcore core_loss vcc25 1.47
+
+* DUMP LOAD CHOKE
+* the dump twins' collectors see what the core sees, 50 pH with Q = 15 and 120 ohm
+ldump vcc25 dump_loss 50p
+rdumpq dump_loss dump 2.9
+xrdump vcc25 dump gnd rppd w=2u l=0.66u
 
 * INPUT MATCH
 xcin in base1 cap_cmim w=6u l=6u ; 55 fF series, light step-up from the base

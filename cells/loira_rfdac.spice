@@ -1,4 +1,4 @@
-.subckt loira_rfdac lop lon d1 d1b d0 d0b out vbias vcc25 gnd
+.subckt loira_rfdac lop lon d1 d1b d0 d0b out dump vbias vcc25 gnd
 
 * VBB NETWORK
 * 0.5 mA stack; the series resistor lifts Vbb to about 2.05 V so that the
@@ -68,19 +68,4 @@ xcdmiddleb dmiddleb gnd cap_cmim w=11u l=11u
 xcdneutralb dneutralb dump cap_cmim w=1.14u l=1.14u
 xrdneutralb lon dneutralb gnd rppd w=2u l=0.9u
 
-* DUMP LOAD
-* copies the amplifier's input at 140 GHz, 50 pH with Q = 15 (2.9 ohm) and 120 ohm
-ldump vcc25 dumpi 50p
-rdumpq dumpi dump 2.9
-xrdump vcc25 dump gnd rppd w=2u l=0.66u
-
-* WIRE ESTIMATES
-cwout out gnd 8f
-cwdump dump gnd 8f
-cwlop lop gnd 5f
-cwlon lon gnd 4f
-cwd1 d1 gnd 4f
-cwd0 d0 gnd 3f
-cwd1b d1b gnd 4f
-cwd0b d0b gnd 3f
 .ends loira_rfdac

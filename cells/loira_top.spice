@@ -4,13 +4,13 @@
 xlo lo lop lon gnd loira_lo
 
 * TRANSMITTER CORE
-xtxcore lop lon d1p d1n d0p d0n frc1 frc0 sel t4 t3 t2 t1 t0 irefmsb ireflsb core vbias vcc25 vcc15 vdd gnd loira_txcore
+xtxcore lop lon d1p d1n d0p d0n frc1 frc0 sel t4 t3 t2 t1 t0 irefmsb ireflsb core dump vbias vcc25 vcc15 vdd gnd loira_txcore
 
 * REFERENCE
-xbias irefmsb idet ireflsb vcc15 gnd loira_bias
+xbias irefmsb idet ireflsb ireflevel vcc15 gnd loira_bias
 
 * OUTPUT AMPLIFIER
-xpa core rfout vcc25 vcc15 gnd loira_pa
+xpa core dump rfout vcc25 vcc15 gnd loira_pa
 
 * LOOPBACK
 xdet rfout vdet idet vcc15 gnd loira_det

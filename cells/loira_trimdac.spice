@@ -22,7 +22,4 @@ xsbit3 iout t3 bit3sw gnd sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.09p as=1.09p pd=
 xmbit4 bit4sw iref gnd gnd sg13_lv_nmos w=32u l=1u ng=8 ad=6.08p as=7.28p pd=35u ps=43.6u
 xsbit4 iout t4 bit4sw gnd sg13_lv_nmos w=6.4u l=0.13u ng=2 ad=1.22p as=2.18p pd=7.16u ps=14.2u
 
-* WIRE ESTIMATES
-cwiref iref gnd 5f
-cwiout iout gnd 10f
 .ends loira_trimdac
