@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables rtl stimulus unit test calibrate clean
+.PHONY: all tables rtl stimulus layout unit test calibrate clean
 
-all: rtl stimulus
+all: rtl stimulus layout
 
 # SIZING TABLES
 tables:
@@ -15,6 +15,10 @@ rtl: build/rtl/loira_cal
 build/rtl/loira_cal: rtl/loira_cal.sv benches/loira_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ benches/loira_cal_cosim.sv rtl/loira_cal.sv
+
+# LAYOUT OF THE CORE
+layout:
+	$(PYTHON) layout/txcore.py --gds build/gds/loira_txcore.gds --png doc/txcore_layout.png
 
 # LINK STIMULUS
 stimulus: build/link/stimulus.txt

@@ -8,8 +8,11 @@ xdut rf vdet ibias vcc15 0 loira_det
 * SUPPLIES AND BIAS
 vcc vcc15 0 {vcc15}
 vvdd vdd 0 {vdd}
-* PTAT current of the bias block, 100 uA at 27 C
-bbias vcc15 ibias i=100u*(temper+273.15)/300.15
+xbias core_out ibias dac_out level_out vspan vcc15 0 loira_bias
+* the bias block's other outputs into diode loads like their own
+xload_core core_out core_out 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload_dac dac_out dac_out 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload_level level_out level_out 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * RF SOURCE
 * 50 ohm into the RFOUT node, which is loaded by 50 ohm; the tap takes a few percent
@@ -20,14 +23,27 @@ bsrc src 0 v={2*lift}*v(env)*sin({2*3.141592653589793*fc}*time)
 rsrc src rf 50
 rload rf 0 50
 
-* SAMPLER
-* its input switch is open in mission mode
-cswitch vdet 0 10f
+* SAMPLER AND COMPARATOR
+* mission mode: sel and clamp low, so the input switch is open
+xsampler vdet 0 0 0 0 0 0 0 vspan cmpp cmpn vdd 0 loira_sampler
+xcmp cmpp cmpn 0 q vdd 0 loira_cmp
+
+* OPERATING POINT
+* The start-up loop of loira_bias and the sampler's floating nodes stop Newton at
+* these tolerances. Nodesets near the running state, from a run at reltol 1e-4,
+* put every block on its branch; the sampler's hold nodes are tied to its restore
+* level by its own closed track switches while sel is low.
+.nodeset v(xbias.mirror_gate)={vcc15 - 0.95} v(xbias.core_base)=0.8 v(xbias.startup_sense)={vcc15}
+.nodeset v(ibias)=0.85 v(xdut.first_tail_base)=0.85 v(xdut.second_tail_base)=0.85
 
 * Gear with a loose reltol moves the 11 level with the time step, trap with a tight one does not
 .options method=trap reltol=1e-6 abstol=1e-15 vntol=1e-10
 .control
 set num_threads=1
+* a loose operating point first; the tight one starts from it
+option reltol=1e-3 vntol=1e-6 abstol=1e-12
+op
+option reltol=1e-6 vntol=1e-10 abstol=1e-15
 save v(vdet) v(rf) i(vcc)
 tran 0.05p 714.286p 0 0.1p
 

@@ -7,7 +7,10 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, fourier_amplitude, law_error_db, mean_over, read_wrdata
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import level_search  # noqa: E402
+import top  # noqa: E402
+from measure import MeasureError, fourier_amplitude, law_error_db, mean_over, read_wrdata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -19,20 +22,15 @@ AVERAGE_CYCLES = 20
 STEPS_PER_CYCLE = 140
 
 
-def top_deck(header, netlist):
-    includes = "\n".join(f".include {path}" for path in (
-        header, netlist, ROOT / "cells/loira_txcore.spice", ROOT / "cells/loira_top.spice",
-        ROOT / "benches/mission.inc"))
-    return f"""* loira_top at codes 00 and 11
-{includes}
+CODE_RANGE = """* DATA
 .param bits=0
-vd1p d1pemf 0 {{1.2 + 0.3 * (2 * bits - 1)}}
+vd1p d1pemf 0 {1.2 + 0.3 * (2 * bits - 1)}
 rd1p d1pemf d1p 50
-vd1n d1nemf 0 {{1.2 - 0.3 * (2 * bits - 1)}}
+vd1n d1nemf 0 {1.2 - 0.3 * (2 * bits - 1)}
 rd1n d1nemf d1n 50
-vd0p d0pemf 0 {{1.2 + 0.3 * (2 * bits - 1)}}
+vd0p d0pemf 0 {1.2 + 0.3 * (2 * bits - 1)}
 rd0p d0pemf d0p 50
-vd0n d0nemf 0 {{1.2 - 0.3 * (2 * bits - 1)}}
+vd0n d0nemf 0 {1.2 - 0.3 * (2 * bits - 1)}
 rd0n d0nemf d0n 50
 .options method=gear reltol=1e-4
 .control
@@ -45,19 +43,13 @@ reset
 tran 0.15p 400p 0 0.15p
 wrdata rfout11.dat v(rfout)
 .endc
-.end
 """
 
 
-def code_range(header, netlist, folder):
-    """RFOUT amplitudes of codes 00 and 11 at the corner, V peak."""
-    work = folder / "top"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(top_deck(header, netlist))
-    with open(work / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed on loira_top, see {work / 'run.log'}")
+def code_range(header, netlist, folder, level):
+    """RFOUT amplitudes of codes 00 and 11 at the corner and level code, V peak."""
+    deck = top.mission_deck("* loira_top at codes 00 and 11", header, netlist, level, CODE_RANGE)
+    work = top.run(folder / "top", deck)
     amplitudes = []
     for code in ("00", "11"):
         time, rfout = read_wrdata(work / f"rfout{code}.dat", 1)
@@ -144,7 +136,9 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    a00, a11 = code_range(header, netlist, folder)
+    level, at_top, span = level_search.search(header, netlist, folder / "search")
+    level_search.report(level, at_top, span)
+    a00, a11 = code_range(header, netlist, folder, level)
     print(f"code 00 at {a00:.5f} V and code 11 at {a11:.5f} V peak on RFOUT")
     if not 0 < a00 < a11:
         raise ValueError(f"amplitudes out of order: {a00} and {a11}")
@@ -157,6 +151,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, KeyError, OSError, MeasureError) as problem:
+    except (RuntimeError, ValueError, KeyError, OSError, MeasureError, top.BenchError) as problem:
         print(f"det_law: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -5,16 +5,29 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import level_search  # noqa: E402
 import link  # noqa: E402
 import measure  # noqa: E402
+import top  # noqa: E402
 
 STEP_AT = 400e-12
 SETTLED_CYCLES = 20
 
 
 def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    cells = os.environ["SIGNOFF_NETLIST"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    t, vdet = measure.read_wrdata(folder / "vdet.txt", 1)
+
+    # LEVEL SEARCH
+    level, at_top, span = level_search.search(header, cells, folder / "search")
+    level_search.report(level, at_top, span)
+
+    # STEP
+    deck = top.mission_deck("* loira_top, data step from code 00 to 11", header, cells, level, "det_step.inc")
+    work = top.run(folder / "step", deck)
+    t, vdet = measure.read_wrdata(work / "vdet.txt", 1)
+    top.check_bias(measure.read_wrdata(work / "bias.txt", 1)[1][-1], work.name)
     period = 1 / link.CARRIER
     before = measure.mean_over(t, vdet, STEP_AT - SETTLED_CYCLES * period, STEP_AT)
     after = measure.mean_over(t, vdet, t[-1] - SETTLED_CYCLES * period, t[-1])
@@ -36,6 +49,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, top.BenchError, KeyError, OSError, ValueError) as error:
         print(f"det_step: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,8 +5,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import level_search  # noqa: E402
 import link_stimulus  # noqa: E402
 import measure  # noqa: E402
+import top  # noqa: E402
 
 CARRIER = 140e9
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -24,8 +26,19 @@ def carrier_average(t, v):
 
 
 def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    cells = os.environ["SIGNOFF_NETLIST"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    columns = measure.read_wrdata(folder / "link.txt", 6)
+
+    # LEVEL SEARCH
+    level, at_top, span = level_search.search(header, cells, folder / "search")
+    level_search.report(level, at_top, span)
+
+    # PATTERN
+    deck = top.mission_deck("* loira_top, PAM-4 pattern at 10 Gbaud", header, cells, level, "link.inc")
+    work = top.run(folder / "link", deck)
+    columns = measure.read_wrdata(work / "link.txt", 6)
+    top.check_bias(measure.read_wrdata(work / "bias.txt", 1)[1][-1], work.name)
     t, vdet = columns[0], columns[1]
     supplies = {"vcc25": float(os.environ["SIGNOFF_VCC25"]),
                 "vcc15": float(os.environ["SIGNOFF_VCC15"]),
@@ -53,11 +66,13 @@ def main():
     latency = (rise + fall) / 2
 
     # EYE
+    # the sampler's switch can open at any phase of the carrier, so each symbol
+    # counts with the lowest and highest vdet of the carrier period at its middle
     centres = (preamble + np.arange(len(levels)) + 0.5) * symbol + latency
-    if centres[-1] > grid[-1]:
+    if centres[-1] + 0.5 / CARRIER > t[-1]:
         raise measure.MeasureError("run ends before the last symbol is sampled")
-    samples = np.interp(centres, grid, envelope)
-    opening, pair = measure.step_min(levels, samples)
+    lows, highs = measure.extremes_around(t, vdet, centres, 1 / CARRIER)
+    opening, pair = measure.step_min(levels, lows, highs)
     print(f"step_min_mv = {1e3 * opening:.3f}")
     print(f"rise_latency_ps = {1e12 * rise:.2f}")
     print(f"fall_latency_ps = {1e12 * fall:.2f}")
@@ -75,6 +90,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, KeyError) as error:
+    except (measure.MeasureError, top.BenchError, KeyError, OSError, ValueError) as error:
         print(f"link: {error}", file=sys.stderr)
         sys.exit(1)

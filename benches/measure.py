@@ -134,29 +134,44 @@ def law_error_db(powers, deltas):
 
 # EYE
 
-def step_min(levels, samples):
+def step_min(levels, samples, highs=None):
     """Worst opening between adjacent levels.
 
     `levels` holds the transmitted level (0 to 3) of each symbol and `samples`
-    the detected value at its sampling instant. Returns the opening and the lower
-    level of the pair where it occurs.
+    the detected value at its sampling instant. Where the sampled value can lie
+    anywhere in a ripple, `samples` holds each symbol's lowest value and `highs`
+    its highest. Returns the opening and the lower level of the pair where it occurs.
     """
     levels = np.asarray(levels, dtype=int)
-    samples = np.asarray(samples, dtype=float)
-    if levels.shape != samples.shape or levels.size == 0:
+    lows = np.asarray(samples, dtype=float)
+    highs = lows if highs is None else np.asarray(highs, dtype=float)
+    if levels.shape != lows.shape or levels.shape != highs.shape or levels.size == 0:
         raise MeasureError("levels and samples differ in length or are empty")
-    if not np.all(np.isfinite(samples)):
+    if not (np.all(np.isfinite(lows)) and np.all(np.isfinite(highs))):
         raise MeasureError("a sample is not finite")
+    if np.any(highs < lows):
+        raise MeasureError("a symbol's highest value lies below its lowest")
     worst = None
     for lower in range(3):
-        low = samples[levels == lower]
-        high = samples[levels == lower + 1]
+        low = highs[levels == lower]
+        high = lows[levels == lower + 1]
         if low.size == 0 or high.size == 0:
             raise MeasureError(f"no symbol at level {lower if low.size == 0 else lower + 1}")
         opening = high.min() - low.max()
         if worst is None or opening < worst[0]:
             worst = (float(opening), lower)
     return worst
+
+
+def extremes_around(t, v, centres, width, points=64):
+    """Lowest and highest value of a record within width/2 of each centre."""
+    t, v = _record(t, v)
+    centres = np.asarray(centres, dtype=float)
+    if width <= 0 or np.any(centres - width / 2 < t[0]) or np.any(centres + width / 2 > t[-1]):
+        raise MeasureError("a sampling window lies outside the record")
+    offsets = np.linspace(-width / 2, width / 2, points)
+    values = np.interp(centres[:, None] + offsets[None, :], t, v)
+    return values.min(axis=1), values.max(axis=1)
 
 
 # LEVEL SPACING

@@ -1,7 +1,8 @@
 * MISSION-MODE FIXTURE
 * loira_top with its supplies, the 0 dBm carrier from 50 ohm, the controls as the
-* start-up logic leaves them (trim at mid code 16) and RFOUT into 50 ohm; the
-* deck that includes it drives d1p, d1n, d0p and d0n
+* start-up logic leaves them (trim at mid code 16, level code from the lbit
+* parameters) and RFOUT into 50 ohm; the deck that includes it drives d1p, d1n,
+* d0p and d0n
 
 * SUPPLIES
 vcc25 vcc25 0 {vcc25}
@@ -21,7 +22,13 @@ vs00 s00 0 0
 vs11 s11 0 0
 vs01 s01 0 0
 vswp swp 0 0
+vlvl lvl 0 0
 vcclk cclk 0 0
+vl4 l4 0 {vdd * lbit4}
+vl3 l3 0 {vdd * lbit3}
+vl2 l2 0 {vdd * lbit2}
+vl1 l1 0 {vdd * lbit1}
+vl0 l0 0 {vdd * lbit0}
 vt4 t4 0 {vdd}
 vt3 t3 0 0
 vt2 t2 0 0
@@ -31,4 +38,10 @@ vt0 t0 0 0
 * OUTPUT LOAD
 rload rfout 0 50
 
-xtop lo d1p d1n d0p d0n sel frc1 frc0 clamp s00 s11 s01 swp cclk t4 t3 t2 t1 t0 q rfout vdet vcc25 vcc15 vdd 0 loira_top
+* BIAS REFERENCE START
+* a starting guess in the running state; without it the operating point at the cold
+* corners fails Newton and gmin stepping and falls back on a slow transient
+.nodeset v(xtop.xbias.mirror_gate)={vcc15 - 0.95} v(xtop.xbias.core_base)=0.8 v(xtop.xbias.startup_sense)={vcc15}
+
+xtop lo d1p d1n d0p d0n sel frc1 frc0 clamp s00 s11 s01 swp lvl cclk l4 l3 l2 l1 l0 t4 t3 t2 t1 t0 q rfout vdet
++ vcc25 vcc15 vdd 0 loira_top

@@ -9,8 +9,8 @@ HEADER = """# Calibration runs
 Each row is one run of the calibrate bench at tt (transistors, schematic), appended by
 `make calibrate` through benches/record_calibration.py, failures included.
 
-| date | commit | ratio_cal | final code | first pass | second pass | end stop | minutes | result |
-|---|---|---|---|---|---|---|---|---|
+| date | commit | ratio_cal | level code | level at top | final code | first pass | second pass | end stop | minutes | result |
+|---|---|---|---|---|---|---|---|---|---|---|
 """
 
 
@@ -33,7 +33,7 @@ def main(config, record):
     print(run.stdout, end="")
     print(run.stderr, end="", file=sys.stderr)
     figures = dict(re.findall(r"(\w+)=([-0-9.e+]+)", run.stdout))
-    needed = ("ratio_cal", "code_final", "code_first", "code_second", "endstop")
+    needed = ("ratio_cal", "level_code", "level_top", "code_final", "code_first", "code_second", "endstop")
     passed = run.returncode == 0 and all(name in figures for name in needed)
     if passed:
         verdict = "met" if float(figures["ratio_cal"]) >= 0.75 else "below 0.75"

@@ -4,7 +4,7 @@ import re
 import sys
 
 ORDERS = 3
-OUTPUTS = 3
+OUTPUTS = 4
 
 
 def main():

@@ -33,7 +33,14 @@ vs00 s00 0 0
 vs11 s11 0 0
 vs01 s01 0 0
 vswp swp 0 0
+vlvl lvl 0 0
 vcclk cclk 0 0
+* level code 16, as reset leaves it
+vl4 l4 0 dc {powered * vdd} pwl(0 0 {1.01u - earlydd * 1u} 0 {2.01u - earlydd * 1u} {vdd})
+vl3 l3 0 0
+vl2 l2 0 0
+vl1 l1 0 0
+vl0 l0 0 0
 vt4 t4 0 dc {powered * vdd} pwl(0 0 {1.01u - earlydd * 1u} 0 {2.01u - earlydd * 1u} {vdd})
 vt3 t3 0 0
 vt2 t2 0 0
@@ -42,12 +49,14 @@ vt0 t0 0 0
 
 rload rfout 0 50
 
-* at slow_cold and a reltol of 1e-4 the operating point fails to converge and
-* falls back on a transient that ends in the zero-current state; 1e-3 is ample
-* for a 5% limit
+* at slow_cold and a reltol of 1e-4 the operating point failed to converge and
+* fell back on a transient that ended in the zero-current state; the nodeset starts
+* Newton in the running state, and 1e-3 is ample for a 5% limit
+.nodeset v(xtop.xbias.mirror_gate)={vcc15 - 0.95} v(xtop.xbias.core_base)=0.8 v(xtop.xbias.startup_sense)={vcc15}
 .options reltol=1e-3
 
-xtop lo d1p d1n d0p d0n sel frc1 frc0 clamp s00 s11 s01 swp cclk t4 t3 t2 t1 t0 q rfout vdet vcc25 vcc15 vdd 0 loira_top
+xtop lo d1p d1n d0p d0n sel frc1 frc0 clamp s00 s11 s01 swp lvl cclk l4 l3 l2 l1 l0 t4 t3 t2 t1 t0 q rfout vdet
++ vcc25 vcc15 vdd 0 loira_top
 
 .control
 set num_threads=1
@@ -58,6 +67,7 @@ op
 let core = abs(@n.xtop.xbias.xm_core.nsg13_hv_pmos[ids])
 let dac = abs(@n.xtop.xbias.xm_dac.nsg13_hv_pmos[ids])
 let det = abs(@n.xtop.xbias.xm_det1.nsg13_hv_pmos[ids])
+let level = abs(@n.xtop.xbias.xm_level.nsg13_hv_pmos[ids])
 
 * RAMPS
 * together, vcc15 last, and vcc15 first; plots tran1 to tran3
@@ -84,6 +94,7 @@ foreach order 0 1 2
   let core = abs(@n.xtop.xbias.xm_core.nsg13_hv_pmos[ids])
   let dac = abs(@n.xtop.xbias.xm_dac.nsg13_hv_pmos[ids])
   let det = abs(@n.xtop.xbias.xm_det1.nsg13_hv_pmos[ids])
+  let level = abs(@n.xtop.xbias.xm_level.nsg13_hv_pmos[ids])
 end
 print op1.core tran1.core tran2.core tran3.core tran1.det op1.det
 foreach plot tran1 tran2 tran3
@@ -92,6 +103,8 @@ foreach plot tran1 tran2 tran3
   let e = 100 * abs({$plot}.dac / op1.dac - 1)
   echo "ramp_error_pct = $&e"
   let e = 100 * abs({$plot}.det / op1.det - 1)
+  echo "ramp_error_pct = $&e"
+  let e = 100 * abs({$plot}.level / op1.level - 1)
   echo "ramp_error_pct = $&e"
 end
 .endc

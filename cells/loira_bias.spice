@@ -1,4 +1,4 @@
-.subckt loira_bias iptat_core iptat_det iref_dac iref_level vcc15 gnd
+.subckt loira_bias iptat_core iptat_det iref_dac iref_level vspan vcc15 gnd
 
 * DELTA-VBE CORE
 * The pmos mirror forces equal currents into one unit and eight units, so the
@@ -29,6 +29,19 @@ xm_dac iref_dac mirror_gate vcc15 vcc15 sg13_hv_pmos w=200u l=2u ng=10 as=44p ad
 xm_level iref_level mirror_gate vcc15 vcc15 sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u  ; 50 uA
 xm_det1 iptat_det mirror_gate vcc15 vcc15 sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u  ; 100 uA in two units
 xm_det2 iptat_det mirror_gate vcc15 vcc15 sg13_hv_pmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
+
+* SPAN REFERENCE
+* vspan = R_span (I_ptat + I_vbe), with I_vbe = (Vbe - vspan)/R_vbe. The diode's
+* current rises with temperature, so its Vbe falls only about 0.75 mV/K, and an
+* I_ptat R_vbe of 0.23 V cancels that slope. vspan then holds within 1% from -40 to
+* 105 C. All three resistors are rppd, so the ratios hold over process. The low
+* output resistance settles the hold capacitor's plate within a cycle each time the
+* sampler switches it in.
+xm_span vspan mirror_gate vcc15 vcc15 sg13_hv_pmos w=400u l=2u ng=20 as=86p ad=76p ps=488.8u pd=407.6u        ; 100 uA, two units
+xm_vbefeed span_vbe mirror_gate vcc15 vcc15 sg13_hv_pmos w=2400u l=2u ng=120 as=516p ad=456p ps=2933u pd=2446u ; 600 uA, twelve units, so the diode is never starved at -40 C
+xq_vbe span_vbe span_vbe gnd gnd npn13G2 Nx=4                 ; carries 120 to 290 uA beside the resistor's share
+xr_vbe span_vbe vspan gnd rppd w=2u l=17u                     ; 2.25 kohm
+xr_span vspan gnd gnd rppd w=4u l=2.6u                       ; 186 ohm, the one resistor both currents share
 
 * START-UP
 * With the core off the sense node sits at ground and xm_start feeds the

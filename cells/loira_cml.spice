@@ -41,10 +41,12 @@ xrreplica replicae gnd gnd rppd w=4u l=0.5u
 xchub hub gnd cap_cmim w=26u l=26u
 
 * OUTPUT LOADS
-* 220 ohm and 2.5 mA give 0.55 V, more than 0.3 V below the switch threshold
-* over the whole trim range
-xrloadp hub out gnd rppd w=2u l=1.44u
-xrloadn hub outb gnd rppd w=2u l=1.44u
+* 260 ohm keeps the low level 0.43 V below the high level at slow_hot, where the
+* tail gives only 1.65 mA. With 220 ohm the off switch leaked tens of uA at 105 C,
+* its upper device conducted at the carrier peaks to feed it, and that current
+* turned the code-00 leakage 15 degrees away from what the neutralization cancels.
+xrloadp hub out gnd rppd w=2u l=1.75u
+xrloadn hub outb gnd rppd w=2u l=1.75u
 
 * OUTPUT PAIR
 * the on device works as a triode switch, so its tail sits below the output low

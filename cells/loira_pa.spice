@@ -1,11 +1,11 @@
-.subckt loira_pa in dump out vcc25 vcc15 gnd
+.subckt loira_pa in dump vlevel out vcc25 vcc15 gnd
 
 * CORE LOAD CHOKE
 * The core collectors sit at vcc25 through this choke, so it also tunes out their 22 fF.
 * The core sees under 50 ohm because each unit that turns on lowers the collector
 * impedance; at 115 ohm the code-11 level came out 7% short of three LSB steps.
-lcore in core_loss 25p ; with xcin and the stage 1 input leaves about 47 ohm real at in, Q 15 at 140 GHz
-rcore core_loss vcc25 1.47
+lcore in core_loss 38p ; with xcin and the stage 1 input leaves about 47 ohm real at in, Q 15 at 140 GHz
+rcore core_loss vcc25 2.23
 
 * DUMP LOAD CHOKE
 * the dump twins' collectors see what the core sees, 50 pH with Q = 15 and 120 ohm
@@ -14,7 +14,7 @@ rdumpq dump_loss dump 2.9
 xrdump vcc25 dump gnd rppd w=2u l=0.66u
 
 * INPUT MATCH
-xcin in base1 cap_cmim w=6u l=6u ; 55 fF series, light step-up from the base
+xcin in base1 cap_cmim w=5.5u l=5.5u ; 46 fF series, light step-up from the base
 lbase1 base1 base1_loss 65p ; tunes the base capacitance, Q 15 at 140 GHz
 rbase1 base1_loss base1_return 3.81
 * The damping resistors hold mu above 1.1 even if the drawn inductors reach Q 30.
@@ -23,9 +23,8 @@ xrdamping1 base1_return bypass1 gnd rsil w=4u l=1.83u ; 5.4 ohm
 xcbypass1 bypass1 gnd cap_cmim w=18.2u l=18.2u ; 0.5 pF, RF ground for the base feed
 
 * STAGE 1 BIAS
-xrreference1 vcc15 bias1 gnd rppd w=6u l=11.74u ; 520 ohm, 1.2 mA into the diode, 0.3 mA/um rating
-xqdiode1 bias1 bias1 gnd gnd npn13G2 Nx=1 ; mirrors 1:5 into xq1 at equal density
-xrbase1 bias1 bypass1 gnd rppd w=1u l=0.51u ; 200 ohm
+* loira_leveldac sets the base voltage, so the stage current follows the level code
+xrbase1 vlevel bypass1 gnd rppd w=4u l=0.5u ; 50 ohm, loira_leveldac's reference carries five times it
 
 * STAGE 1
 * Both stages run at 1.2 to 1.6 mA per emitter, below peak fT, because fT then rises
@@ -33,6 +32,14 @@ xrbase1 bias1 bypass1 gnd rppd w=1u l=0.51u ; 200 ohm
 xq1 collector1 base1 gnd gnd npn13G2 Nx=5 ; 6 mA
 lcollector1 collector1 collector1_loss 25p ; collector feed, low interstage impedance, Q 15 at 140 GHz
 rcollector1 collector1_loss vcc15 1.47
+
+* NEUTRALIZATION
+* The inductor resonates with the 9 fF base-collector capacitance of xq1 at 140 GHz.
+* It raises the gain by about 3.5 dB and lets the level code take stage 1 down by
+* 18 dB; without it the feedthrough held the gain within 13 dB of the top.
+lneutral collector1 neutral_loss 150p ; Q 15 at 140 GHz
+rneutral neutral_loss neutral_block 8.79
+xcneutral neutral_block base1 cap_cmim w=18.2u l=18.2u ; 0.5 pF DC block
 
 * INTERSTAGE
 xcinterstage collector1 base2 cap_cmim w=6.38u l=6.38u ; 62 fF series

@@ -23,26 +23,26 @@ xqswitcha middlea d1 emittera gnd npn13G2 Nx=1
 * 50 ohm degeneration, as in the driver's replica
 xrdegena emittera gnd gnd rppd w=4u l=0.5u
 xcmiddlea middlea gnd cap_cmim w=11u l=11u
-* neutralization from LO-, sized to the upper device's Cbc; 150 ohm in series
-* copies the lag that the base resistance gives the Cbc feedthrough
-xcneutrala neutrala out cap_cmim w=1.14u l=1.14u
-xrneutrala lon neutrala gnd rppd w=2u l=0.9u
+* neutralization from LO-, which runs at about a third of LO+, so 4.8 fF cancels the
+* upper device's Cbc; 120 ohm in series copies the lag of the Cbc feedthrough
+xcneutrala neutrala out cap_cmim w=1.75u l=1.75u
+xrneutrala lon neutrala gnd rppd w=2u l=0.7u
 
 * LSB UNIT
 xqupperl out lop middlel gnd npn13G2 Nx=1
 xqswitchl middlel d0 emitterl gnd npn13G2 Nx=1
 xrdegenl emitterl gnd gnd rppd w=4u l=0.5u
 xcmiddlel middlel gnd cap_cmim w=11u l=11u
-xcneutrall neutrall out cap_cmim w=1.14u l=1.14u
-xrneutrall lon neutrall gnd rppd w=2u l=0.9u
+xcneutrall neutrall out cap_cmim w=1.75u l=1.75u
+xrneutrall lon neutrall gnd rppd w=2u l=0.7u
 
 * MSB UNIT B
 xqupperb out lop middleb gnd npn13G2 Nx=1
 xqswitchb middleb d1 emitterb gnd npn13G2 Nx=1
 xrdegenb emitterb gnd gnd rppd w=4u l=0.5u
 xcmiddleb middleb gnd cap_cmim w=11u l=11u
-xcneutralb neutralb out cap_cmim w=1.14u l=1.14u
-xrneutralb lon neutralb gnd rppd w=2u l=0.9u
+xcneutralb neutralb out cap_cmim w=1.75u l=1.75u
+xrneutralb lon neutralb gnd rppd w=2u l=0.7u
 
 * DUMP UNITS
 * each unit has a twin on the complementary data that steers its current into
@@ -51,21 +51,21 @@ xqdumpa dump lop dmiddlea gnd npn13G2 Nx=1
 xqdswitcha dmiddlea d1b demittera gnd npn13G2 Nx=1
 xrddegena demittera gnd gnd rppd w=4u l=0.5u
 xcdmiddlea dmiddlea gnd cap_cmim w=11u l=11u
-xcdneutrala dneutrala dump cap_cmim w=1.14u l=1.14u
-xrdneutrala lon dneutrala gnd rppd w=2u l=0.9u
+xcdneutrala dneutrala dump cap_cmim w=1.75u l=1.75u
+xrdneutrala lon dneutrala gnd rppd w=2u l=0.7u
 
 xqdumpl dump lop dmiddlel gnd npn13G2 Nx=1
 xqdswitchl dmiddlel d0b demitterl gnd npn13G2 Nx=1
 xrddegenl demitterl gnd gnd rppd w=4u l=0.5u
 xcdmiddlel dmiddlel gnd cap_cmim w=11u l=11u
-xcdneutrall dneutrall dump cap_cmim w=1.14u l=1.14u
-xrdneutrall lon dneutrall gnd rppd w=2u l=0.9u
+xcdneutrall dneutrall dump cap_cmim w=1.75u l=1.75u
+xrdneutrall lon dneutrall gnd rppd w=2u l=0.7u
 
 xqdumpb dump lop dmiddleb gnd npn13G2 Nx=1
 xqdswitchb dmiddleb d1b demitterb gnd npn13G2 Nx=1
 xrddegenb demitterb gnd gnd rppd w=4u l=0.5u
 xcdmiddleb dmiddleb gnd cap_cmim w=11u l=11u
-xcdneutralb dneutralb dump cap_cmim w=1.14u l=1.14u
-xrdneutralb lon dneutralb gnd rppd w=2u l=0.9u
+xcdneutralb dneutralb dump cap_cmim w=1.75u l=1.75u
+xrdneutralb lon dneutralb gnd rppd w=2u l=0.7u
 
 .ends loira_rfdac

@@ -1,4 +1,4 @@
-.subckt loira_sampler vdet sel clamp s00 s11 s01 swp inp inn vdd gnd
+.subckt loira_sampler vdet sel clamp s00 s11 s01 swp lvl vspan inp inn vdd gnd
 
 * INPUT SWITCH
 * open in mission mode, so the link's vdet sees a few fF instead of the follower
@@ -11,6 +11,9 @@ xmactnor3 activen sel gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p
 xmactnor4 activen clamp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmactinvp active activen vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmactinvn active activen gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* parks the coupling capacitor's input plate at ground in mission mode, so that no
+* node of the sampler floats at DC; the clamp recharges it from vdet
+xmpark coupled activen gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * DC RESTORE
 * vdet reaches the follower through the switch and 2 pF; while clamp is high
@@ -62,23 +65,49 @@ xmi11an s11n s11 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1
 xmi11ao s11n seln gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmi11bp s11d s11n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmi11bn s11d s11n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmi01ap s01x s01 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmi01aq s01n seln s01x vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* in level mode C01 tracks beside C11, so the held V10 sits on 10C against the
+* 8C of V00 and the two comparator inputs carry nearly the same capacitance
+xmi01ap s01x s01 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmi01aq s01y seln s01x vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmi01ar s01n leveltrack s01y vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xmi01an s01n s01 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmi01ao s01n seln gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmi01as s01n leveltrack gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmi01bp s01d s01n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmi01bn s01d s01n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* share = NOR(s00, s11, s00d, s11d), four series pmos and four parallel nmos
+* share = NOR(s00, s11, s00d, s11d, lvl), five series pmos and five parallel nmos;
+* level mode never shares
 xmnorp1 norx1 s00 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmnorp2 norx2 s11 norx1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmnorp3 norx3 s00d norx2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmnorp4 share s11d norx3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmnorp4 norx4 s11d norx3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmnorp5 share lvl norx4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmnorn5 share lvl gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmnorn1 share s00 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmnorn2 share s11 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmnorn3 share s00d gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmnorn4 share s11d gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmswpinvp swpn swp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmswpinvn swpn swp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* leveltrack = lvl and s11
+xmltrkp1 leveltrackn lvl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmltrkp2 leveltrackn s11 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmltrkn1 leveltrackn lvl ltrkx gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmltrkn2 ltrkx s11 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmltrkip leveltrack leveltrackn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmltrkin leveltrack leveltrackn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* plateon = NOR(lvln, s00, s00d): the plate of C00 moves to vspan only in level mode
+* and only after its track switch has opened, as the share switch does
+xmlvlinvp lvln lvl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmlvlinvn lvln lvl gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmplatep1 platex1 lvln vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmplatep2 platex2 s00 platex1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmplatep3 plateon s00d platex2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmplaten1 plateon lvln gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmplaten2 plateon s00 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmplaten3 plateon s00d gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmplateinvp plateoff plateon vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmplateinvn plateoff plateon gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * TRACK SWITCHES
 * widths follow the capacitors, so each level takes the same injected
@@ -90,11 +119,19 @@ xs01 buffer s01d level01 gnd sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd
 xsshare level11 share threshold gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * HOLD CAPACITORS
-* 8C less about 60 fF of comparator input, which tracks with the 00 level
-xc00 threshold gnd cap_cmim w=22.2u l=22.2u
+* 8C less about 60 fF of comparator input, which tracks with the 00 level; its
+* bottom plate is the span plate
+xc00 threshold plate cap_cmim w=22.2u l=22.2u
 * unit C of 100 fF
 xc11 level11 gnd cap_cmim w=8.1u l=8.1u
 xc01 level01 gnd cap_cmim w=24.5u l=24.5u
+
+* SPAN PLATE
+* Lifting the bottom plate of C00 from ground to vspan adds vspan, times the share
+* of C00 in the threshold node, to the held V00. 40 ohm switches leave the plate's
+* settling to vspan's own 170 ohm, about 0.15 ns.
+xplatelow plate plateoff gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
+xplatehigh vspan plateon plate gnd sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
 
 * SWAP
 xswapdirp level01 swpn inp gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -111,4 +148,5 @@ cwlevel11 level11 gnd 3f
 cwlevel01 level01 gnd 5f
 cwinp inp gnd 3f
 cwinn inn gnd 3f
+cwplate plate gnd 5f
 .ends loira_sampler

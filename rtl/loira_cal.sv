@@ -1,4 +1,4 @@
-// Start-up search of the LSB trim: two successive-approximation passes, the second swapped, and their mean.
+// Start-up search of the output level code, then of the LSB trim in two passes, the second swapped, and their mean.
 module loira_cal #(
     // Comparisons a bit, decided by majority; odd. The detector carries about 2.4 mV rms
     // a sample at tt (det_noise) against 0.4 mV of V01 - Vth a trim code.
@@ -15,10 +15,13 @@ module loira_cal #(
     output logic       s11,
     output logic       s01,
     output logic       swp,
+    output logic       lvl,
     output logic       cclk,
+    output logic [4:0] level,
     output logic [4:0] trim,
     output logic       done,
     output logic       endstop,
+    output logic       level_top,
     output logic [4:0] code_first,
     output logic [4:0] code_second
 );
@@ -32,20 +35,27 @@ module loira_cal #(
     FINISH
   } phase_t;
 
+  typedef enum logic [1:0] {
+    LEVEL,
+    FIRST,
+    SECOND
+  } pass_t;
+
   localparam int VOTE_BITS = $clog2(TRIALS + 1);
   localparam logic [4:0] MIDDLE = 5'b10000;
 
   phase_t phase, phase_next;
-  logic second_pass, second_pass_next;
+  pass_t pass, pass_next;
   logic [2:0] bit_index, bit_index_next;
   logic [4:0] code, code_next;
   logic [VOTE_BITS-1:0] trial, trial_next;
   logic [VOTE_BITS-1:0] votes, votes_next;
-  logic [4:0] first_next, second_next, trim_next;
-  logic endstop_next;
+  logic [4:0] level_next, first_next, second_next, trim_next;
+  logic endstop_next, level_top_next;
 
   // DECISION
-  // q is high when V01 is above Vth; the swap turns that round in the second pass
+  // q is high when the held level is above its reference (V10 above V00 + vspan in
+  // the level pass, V01 above Vth in the trim passes); the swap turns that round
   logic too_high;
   logic [VOTE_BITS-1:0] votes_total;
   logic [4:0] decided;
@@ -61,19 +71,25 @@ module loira_cal #(
   // NEXT STATE
   always_comb begin
     phase_next = phase;
-    second_pass_next = second_pass;
+    pass_next = pass;
     bit_index_next = bit_index;
     code_next = code;
     trial_next = trial;
     votes_next = votes;
+    level_next = level;
     first_next = code_first;
     second_next = code_second;
     trim_next = trim;
     endstop_next = endstop;
+    level_top_next = level_top;
     case (phase)
       IDLE: phase_next = TRACK00;
       TRACK00: phase_next = TRACK11;
-      TRACK11: phase_next = TRACK01;
+      // the level pass compares code 10 with code 00 and has no 01 cycle
+      TRACK11: begin
+        if (pass == LEVEL) phase_next = COMPARE;
+        else phase_next = TRACK01;
+      end
       TRACK01: phase_next = COMPARE;
       COMPARE: begin
         phase_next = TRACK00;
@@ -86,20 +102,31 @@ module loira_cal #(
           if (bit_index != 3'd0) begin
             bit_index_next = bit_index - 1'b1;
             code_next = decided | (5'b1 << (bit_index - 1'b1));
-            trim_next = code_next;
-          end else if (!second_pass) begin
-            first_next = decided;
-            endstop_next = (decided == 5'd0) || (decided == 5'd31);
-            second_pass_next = 1'b1;
+          end else begin
             bit_index_next = 3'd4;
             code_next = MIDDLE;
-            trim_next = MIDDLE;
-          end else begin
-            second_next = decided;
-            endstop_next = endstop || (decided == 5'd0) || (decided == 5'd31);
-            trim_next = mean;
-            phase_next = FINISH;
+            case (pass)
+              LEVEL: begin
+                level_top_next = (decided == 5'd31);
+                pass_next = FIRST;
+              end
+              FIRST: begin
+                first_next = decided;
+                endstop_next = (decided == 5'd0) || (decided == 5'd31);
+                pass_next = SECOND;
+              end
+              default: begin
+                second_next = decided;
+                endstop_next = endstop || (decided == 5'd0) || (decided == 5'd31);
+                phase_next = FINISH;
+              end
+            endcase
           end
+          // the code under trial drives the level DAC in the level pass and the
+          // LSB DAC in the trim passes; the finished level code stays frozen
+          if (pass == LEVEL) level_next = (bit_index != 3'd0) ? code_next : decided;
+          else if (phase_next == FINISH) trim_next = mean;
+          else trim_next = code_next;
         end
       end
       default: phase_next = FINISH;
@@ -110,39 +137,45 @@ module loira_cal #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= IDLE;
-      second_pass <= 1'b0;
+      pass <= LEVEL;
       bit_index <= 3'd4;
       code <= MIDDLE;
       trial <= '0;
       votes <= '0;
+      level <= MIDDLE;
       code_first <= MIDDLE;
       code_second <= MIDDLE;
       trim <= MIDDLE;
       endstop <= 1'b0;
+      level_top <= 1'b0;
     end else begin
       phase <= phase_next;
-      second_pass <= second_pass_next;
+      pass <= pass_next;
       bit_index <= bit_index_next;
       code <= code_next;
       trial <= trial_next;
       votes <= votes_next;
+      level <= level_next;
       code_first <= first_next;
       code_second <= second_next;
       trim <= trim_next;
       endstop <= endstop_next;
+      level_top <= level_top_next;
     end
   end
 
   // OUTPUTS
   // registered from the next phase, so the switches see no decoding glitch;
-  // clamp restores the sampler's DC level during reset only
+  // clamp restores the sampler's DC level during reset only, and lvl stays high
+  // through the whole level pass so the sampler never shares its capacitors there
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      {sel, frc1, frc0, s00, s11, s01, swp, cclk, done} <= '0;
+      {sel, frc1, frc0, s00, s11, s01, swp, lvl, cclk, done} <= '0;
       clamp <= 1'b1;
     end else begin
       {sel, frc1, frc0, clamp, s00, s11, s01, cclk} <= '0;
-      swp <= second_pass_next && (phase_next != FINISH);
+      swp <= (pass_next == SECOND) && (phase_next != FINISH);
+      lvl <= (pass_next == LEVEL) && (phase_next != FINISH);
       done <= (phase_next == FINISH);
       case (phase_next)
         TRACK00: begin
@@ -151,7 +184,8 @@ module loira_cal #(
         end
         TRACK11: begin
           sel <= 1'b1;
-          {frc1, frc0} <= 2'b11;
+          frc1 <= 1'b1;
+          frc0 <= (pass_next != LEVEL);
           s11 <= 1'b1;
         end
         TRACK01: begin
@@ -161,7 +195,8 @@ module loira_cal #(
         end
         COMPARE: begin
           sel <= 1'b1;
-          frc0 <= 1'b1;
+          frc1 <= (pass_next == LEVEL);
+          frc0 <= (pass_next != LEVEL);
           cclk <= 1'b1;
         end
         default: ;

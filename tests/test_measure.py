@@ -139,6 +139,37 @@ class EyeTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.step_min([0, 1, 3], [0.5, 0.6, 0.8])
 
+    def test_ripple_closes_the_eye(self):
+        # worked by hand: level 1's lowest 0.57 against level 0's highest 0.53
+        levels = [0, 1, 2, 3, 1, 0]
+        lows = [0.49, 0.58, 0.70, 0.80, 0.57, 0.50]
+        highs = [0.51, 0.62, 0.74, 0.84, 0.61, 0.53]
+        opening, pair = measure.step_min(levels, lows, highs)
+        self.assertAlmostEqual(opening, 0.04, places=9)
+        self.assertEqual(pair, 0)
+        opening, _ = measure.step_min(levels[::-1], lows[::-1], highs[::-1])
+        self.assertAlmostEqual(opening, 0.04, places=9)
+
+    def test_swapped_envelopes_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.step_min([0, 1, 2, 3], [0.51, 0.6, 0.7, 0.8], [0.49, 0.6, 0.7, 0.8])
+
+
+class ExtremesTest(unittest.TestCase):
+    def test_ripple_around_centres(self):
+        t = np.arange(0, 100e-12, 0.05e-12)
+        v = 0.5 + 0.01 * np.sin(2 * math.pi * CARRIER * t) + np.where(t > 50e-12, 0.2, 0.0)
+        lows, highs = measure.extremes_around(t, v, [25e-12, 75e-12], 1 / CARRIER)
+        self.assertAlmostEqual(lows[0], 0.49, delta=2e-4)
+        self.assertAlmostEqual(highs[0], 0.51, delta=2e-4)
+        self.assertAlmostEqual(lows[1], 0.69, delta=2e-4)
+        self.assertAlmostEqual(highs[1], 0.71, delta=2e-4)
+
+    def test_window_outside_record_fails(self):
+        t = np.linspace(0, 1e-10, 101)
+        with self.assertRaises(measure.MeasureError):
+            measure.extremes_around(t, np.zeros_like(t), [1e-12], 1 / CARRIER)
+
 
 class SpacingTest(unittest.TestCase):
     def test_equal_steps(self):

@@ -1,8 +1,3 @@
-Loira detector step from code 00 to 11
-.include cells/loira_txcore.spice
-.include cells/loira_top.spice
-.include benches/mission.inc
-
 * DATA
 * both bits rise together at 400 ps, 20-80% in 20 ps
 vbit bit 0 pwl(0 0 383.3p 0 416.7p 1)
@@ -17,8 +12,8 @@ rd0n d0nemf d0n 50
 
 .control
 set num_threads=1
-save v(vdet)
+save v(vdet) v(xtop.xbias.core_emitter)
 tran 0.15p 1.2n 0 0.15p
 wrdata vdet.txt v(vdet)
+wrdata bias.txt v(xtop.xbias.core_emitter)
 .endc
-.end

@@ -1,7 +1,3 @@
-Loira transmitter output levels
-.include cells/loira_txcore.spice
-.include cells/loira_top.spice
-.include benches/mission.inc
 .param b1=0 b0=0
 
 * DATA
@@ -46,7 +42,7 @@ end
 
 * CARRIER RUNS
 * 400 ps settles the matching networks; the post step takes the last 20 cycles
-save v(rfout)
+save v(rfout) v(vdet)
 foreach code 00 01 10 11
   if $code = 00
     alterparam b1 = 0
@@ -66,8 +62,7 @@ foreach code 00 01 10 11
   end
   reset
   tran 0.15p 400p 0 0.15p
-  wrdata rfout{$code}.txt v(rfout)
+  wrdata rfout{$code}.txt v(rfout) v(vdet)
   destroy all
 end
 .endc
-.end

@@ -1,8 +1,3 @@
-Loira PAM-4 link at 10 Gbaud
-.include cells/loira_txcore.spice
-.include cells/loira_top.spice
-.include benches/mission.inc
-
 * DATA
 * bit levels 0 to 1 with 20 ps 20-80% edges, written by benches/link_stimulus.py
 apattern %v([bit1 bit0]) pattern
@@ -18,8 +13,8 @@ rd0n d0nemf d0n 50
 
 .control
 set num_threads=1
-save v(vdet) v(bit1) v(bit0) i(vcc25) i(vcc15) i(vdd)
+save v(vdet) v(bit1) v(bit0) i(vcc25) i(vcc15) i(vdd) v(xtop.xbias.core_emitter)
 tran 0.15p 4.75n 0 0.15p
 wrdata link.txt v(vdet) v(bit1) v(bit0) i(vcc25) i(vcc15) i(vdd)
+wrdata bias.txt v(xtop.xbias.core_emitter)
 .endc
-.end

@@ -36,6 +36,31 @@ Figures name the bench and corner that gave them; all are from schematics.
   later. The link eye is sampled at the middle of the detected symbol, which lies the
   mean of the rise latency (118 ps) and the fall latency (67 ps) after the input's.
 
+- **The swamped LO+ node burned the drive that slow_hot needs.** The first cut held
+  LO+ at 65 mV with a 6.2 ohm swamp beside the bases. With the swamp at 25 ohm and
+  the lattice arms at about 42 ohm, LO+ reaches 135 mV and RFOUT at code 11 rises by
+  4.4 to 4.9 dB at every corner with the amplifier at its old bias (a transistor
+  sweep of the core and amplifier at tt, slow_hot and fast_cold).
+- **The bases' real part moves threefold over the corners.** A large-signal
+  measurement of the LO+ node at 130 mV gave 6.5 mS at fast_cold, 14 mS at tt and
+  22.5 mS at slow_hot. Unswamped, that moved both LO+ and the balun's phase, so the
+  25 ohm swamp stays.
+- **The code-00 leakage turned 15 degrees at slow_hot.** With the CML low level only
+  0.34 V below the high level at 105 C, the off data switch leaked tens of uA, and its
+  upper device fed that current by conducting at the carrier peaks. That in-phase
+  current moved the leakage phasor from 108 to 123 degrees against LO+, away from what
+  the neutralization cancels. 260 ohm CML loads widen the swing to 0.43 V there, and
+  the leakage phase now lies within 105 to 109 degrees at every corner.
+- **The lattice's LO- does not track the leakage over the corners.** Cancelling the
+  leakage needs LO- at 1.12 times its typical ratio to LO+ at slow_hot and 0.92 at
+  fast_cold, while the lattice gives 1.28 and 0.70, because its LO- arm follows the
+  capacitor and resistor corners. The neutralizing capacitors are sized between the
+  two (4.9 fF with 120 ohm), which leaves code 00 25 dB down at slow_hot and fast_cold
+  and 38 dB at tt in the core alone. A two-section high-pass and a low-pass from LO+
+  to LO-, and lattices with a resistive neutralization branch, were tried in a linear
+  model fed by the measured base admittances, and two of the lattices in transistor
+  runs; none tracked better.
+
 ## Drivers and trim
 
 - **The CML mux did not fit on 1.5 V.** A stacked select pair left no headroom under an
