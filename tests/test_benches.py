@@ -82,3 +82,106 @@ class StimulusTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+import level_search  # noqa: E402
+import top  # noqa: E402
+
+
+class BitParamsTest(unittest.TestCase):
+    def test_msb_and_lsb_in_place(self):
+        self.assertEqual(top.bit_params("lbit", 20), ".param lbit4=1 lbit3=0 lbit2=1 lbit1=0 lbit0=0")
+        self.assertEqual(top.bit_params("lbit", 1), ".param lbit4=0 lbit3=0 lbit2=0 lbit1=0 lbit0=1")
+
+    def test_out_of_range_fails(self):
+        with self.assertRaises(ValueError):
+            top.bit_params("lbit", 32)
+        with self.assertRaises(ValueError):
+            top.bit_params("lbit", -1)
+
+
+class IncludesTest(unittest.TestCase):
+    def test_listed_core_is_not_included_again(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cells = pathlib.Path(folder) / "cells.spice"
+            cells.write_text(".subckt loira_txcore a b\n.ends\n.subckt loira_det a b\n.ends\n")
+            text = top.includes("header.spice", cells)
+        self.assertNotIn("cells/loira_txcore.spice", text)
+        self.assertIn("cells/loira_top.spice", text)
+
+    def test_unlisted_core_is_included(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cells = pathlib.Path(folder) / "cells.spice"
+            cells.write_text(".subckt loira_txcore_extra a b\n.ends\n")
+            text = top.includes("header.spice", cells)
+        self.assertIn("cells/loira_txcore.spice", text)
+
+
+class BiasCheckTest(unittest.TestCase):
+    def test_zero_current_state_fails(self):
+        with self.assertRaises(top.BenchError):
+            top.check_bias(1e-4, "run")
+        with self.assertRaises(top.BenchError):
+            top.check_bias(float("nan"), "run")
+
+    def test_running_state_passes(self):
+        top.check_bias(0.05, "run")
+
+
+class LevelSearchTest(unittest.TestCase):
+    """The search against a plant whose span grows with the code."""
+
+    def run_search(self, spans, reference):
+        tried = []
+
+        def decide(_header, _netlist, _folder, level, _vdd):
+            tried.append(level)
+            return spans[level] > reference, 0.5, 0.5 + spans[level]
+
+        original = level_search.decide
+        level_search.decide = decide
+        try:
+            return level_search.search("h", "n", "f", vdd=1.2), tried
+        finally:
+            level_search.decide = original
+
+    def test_lands_on_highest_code_below_reference(self):
+        spans = [0.01 * 1.15 ** code for code in range(32)]
+        (code, at_top, span), tried = self.run_search(spans, 0.077)
+        self.assertEqual(code, 14)
+        self.assertLessEqual(spans[14], 0.077)
+        self.assertGreater(spans[15], 0.077)
+        self.assertFalse(at_top)
+        self.assertAlmostEqual(span, spans[14])
+        # code 14 was a trial that held, so its span needs no further run
+        self.assertEqual(tried, [16, 8, 12, 14, 15])
+
+    def test_top_code_is_flagged(self):
+        spans = [0.001 * (code + 1) for code in range(32)]
+        (code, at_top, _), tried = self.run_search(spans, 1.0)
+        self.assertEqual(code, 31)
+        self.assertTrue(at_top)
+        self.assertEqual(len(tried), 5)
+
+    def test_every_code_too_high_lands_on_zero(self):
+        spans = [1.0] * 32
+        (code, at_top, _), tried = self.run_search(spans, 0.077)
+        self.assertEqual(code, 0)
+        self.assertFalse(at_top)
+        self.assertEqual(tried, [16, 8, 4, 2, 1, 0])
+
+
+import calibrate  # noqa: E402
+
+
+class CalibrateRecordTest(unittest.TestCase):
+    def test_code_reads_msb_first(self):
+        columns = [np.array([0.0, 1.2]), np.array([0.0, 0.0]), np.array([1.2, 1.2]),
+                   np.array([0.0, 0.0]), np.array([1.2, 0.0])]
+        self.assertEqual(calibrate.code_at_end(columns, 1.2), 20)
+        self.assertEqual(calibrate.code_at_end(columns[::-1], 1.2), 5)
+
+    def test_falling_edges_only(self):
+        t = np.arange(8.0)
+        control = np.array([0, 1.2, 1.2, 0, 0, 1.2, 0, 0])
+        self.assertEqual(list(calibrate.falling_edges(t, control, 1.2)), [3.0, 6.0])
