@@ -1,34 +1,65 @@
-* loira_pa small-signal stability from 1 to 300 GHz
-
-* PORTS
-* port 1 holds vcc25 so the core load choke carries no DC through it
-vport1 in 0 dc {vcc25} ac 1 portnum 1 z0 50
-vport2 out 0 dc 0 ac 1 portnum 2 z0 50
+* loira_pa small-signal stability from 1 to 300 GHz at level codes 0 and 31
+.include cells/loira_leveldac.spice
 
 * SUPPLIES
 vsupply25 vcc25 0 {vcc25}
 vsupply15 vcc15 0 {vcc15}
 
-xamplifier in dump out vcc25 vcc15 0 loira_pa
+* CODE 0
+* each amplifier has its own reference and level DAC, so one operating point serves both
+xbias_low core_low det_low dac_low level_low span_low vcc15 0 loira_bias
+vcore_low core_low 0 0.8
+vdet_low det_low 0 0.8
+vdac_low dac_low 0 0.6
+xlevel_low 0 0 0 0 0 level_low vlevel_low vcc15 0 loira_leveldac
+xamplifier_low in_low dump_low vlevel_low out_low vcc25 vcc15 0 loira_pa
+
+* CODE 31
+xbias_top core_top det_top dac_top level_top span_top vcc15 0 loira_bias
+vcore_top core_top 0 0.8
+vdet_top det_top 0 0.8
+vdac_top dac_top 0 0.6
+vbits bits 0 {vdd}
+xlevel_top bits bits bits bits bits level_top vlevel_top vcc15 0 loira_leveldac
+xamplifier_top in_top dump_top vlevel_top out_top vcc25 vcc15 0 loira_pa
+
+* PORTS
+* ports 1 and 3 hold vcc25 so the core load chokes carry no DC through them
+vport1 in_low 0 dc {vcc25} ac 1 portnum 1 z0 50
+vport2 out_low 0 dc 0 ac 1 portnum 2 z0 50
+vport3 in_top 0 dc {vcc25} ac 1 portnum 3 z0 50
+vport4 out_top 0 dc 0 ac 1 portnum 4 z0 50
 
 .control
 set num_threads=1
 sp lin 599 1G 300G
 
-* EDWARDS-SINSKY MU
-let delta = S_1_1*S_2_2 - S_1_2*S_2_1
-let cross_real = real(S_2_2) - (real(delta)*real(S_1_1) + imag(delta)*imag(S_1_1))
-let cross_imag = imag(S_2_2) - (imag(delta)*real(S_1_1) - real(delta)*imag(S_1_1))
-let mu = real((1 - mag(S_1_1)^2) / (sqrt(cross_real^2 + cross_imag^2) + mag(S_1_2*S_2_1)))
+* EDWARDS-SINSKY MU OF EACH AMPLIFIER
+let delta_low = S_1_1*S_2_2 - S_1_2*S_2_1
+let cross_real_low = real(S_2_2) - (real(delta_low)*real(S_1_1) + imag(delta_low)*imag(S_1_1))
+let cross_imag_low = imag(S_2_2) - (imag(delta_low)*real(S_1_1) - real(delta_low)*imag(S_1_1))
+let mu_low = real((1 - mag(S_1_1)^2) / (sqrt(cross_real_low^2 + cross_imag_low^2) + mag(S_1_2*S_2_1)))
+let delta_top = S_3_3*S_4_4 - S_3_4*S_4_3
+let cross_real_top = real(S_4_4) - (real(delta_top)*real(S_3_3) + imag(delta_top)*imag(S_3_3))
+let cross_imag_top = imag(S_4_4) - (imag(delta_top)*real(S_3_3) - real(delta_top)*imag(S_3_3))
+let mu_top = real((1 - mag(S_3_3)^2) / (sqrt(cross_real_top^2 + cross_imag_top^2) + mag(S_3_4*S_4_3)))
 
 * LEAST MU AND THE CARRIER POINT
-let mu_least = vecmin(mu)
+let mu_low_least = vecmin(mu_low)
+let mu_top_least = vecmin(mu_top)
+let mu_least = mu_low_least
+if mu_top_least < mu_least
+  let mu_least = mu_top_least
+end
 let hertz = real(frequency)
 let index = 0
 let least_index = 0
 let carrier_index = 0
-while index < length(mu)
-  if mu[index] <= mu_least
+while index < length(hertz)
+  if mu_low[index] <= mu_least
+    let least_index = index
+  end
+  if mu_top[index] <= mu_least
     let least_index = index
   end
   if abs(hertz[index] - 140e9) < abs(hertz[carrier_index] - 140e9)
@@ -40,21 +71,32 @@ let mu_frequency = hertz[least_index]/1e9
 
 * GAIN AND INPUT AT 140 GHZ
 * operating power gain into 50 ohm, and the input with the 22 fF of the core collectors
+let carrier_ghz = hertz[carrier_index]/1e9
+let s11 = S_3_3[carrier_index]
+let s21 = S_4_3[carrier_index]
+let gain_top = 10*log10(mag(s21)^2/(1 - mag(s11)^2))
+let admittance = (1 - s11)/(1 + s11)/50
+let resistance_top = 1/real(admittance)
+let reactive_ratio_top = (imag(admittance) + 2*pi*hertz[carrier_index]*22e-15)/real(admittance)
 let s11 = S_1_1[carrier_index]
 let s21 = S_2_1[carrier_index]
-let gain = 10*log10(mag(s21)^2/(1 - mag(s11)^2))
+let gain_low = 10*log10(mag(s21)^2/(1 - mag(s11)^2))
 let admittance = (1 - s11)/(1 + s11)/50
-let conductance = real(admittance)
-let susceptance = imag(admittance) + 2*pi*hertz[carrier_index]*22e-15
-let resistance = 1/conductance
-let reactive_ratio = susceptance/conductance
-let carrier_ghz = hertz[carrier_index]/1e9
+let resistance_low = 1/real(admittance)
+let reactive_ratio_low = (imag(admittance) + 2*pi*hertz[carrier_index]*22e-15)/real(admittance)
+let resistance_shift = resistance_low - resistance_top
 
 echo "mu_min = $&mu_least"
 echo "mu_min_frequency_ghz = $&mu_frequency"
+echo "mu_min_code0 = $&mu_low_least"
+echo "mu_min_code31 = $&mu_top_least"
 echo "sp_carrier_ghz = $&carrier_ghz"
-echo "sp_gain_db = $&gain"
-echo "sp_input_ohm = $&resistance"
-echo "sp_input_b_over_g = $&reactive_ratio"
+echo "sp_gain_db = $&gain_top"
+echo "sp_gain_code0_db = $&gain_low"
+echo "sp_input_ohm = $&resistance_top"
+echo "sp_input_code0_ohm = $&resistance_low"
+echo "sp_input_shift_ohm = $&resistance_shift"
+echo "sp_input_b_over_g = $&reactive_ratio_top"
+echo "sp_input_code0_b_over_g = $&reactive_ratio_low"
 .endc
 .end

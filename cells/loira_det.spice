@@ -9,7 +9,7 @@ xrbias bias_emitter gnd gnd rppd w=1u l=2.13u                   ; 620 ohm
 
 * TAP
 xcblock rf tap cap_cmim w=7u l=7u                               ; 74 fF, 15 ohm at 140 GHz
-xrtap tap balun_in gnd rppd w=1u l=2.26u                        ; 650 ohm, takes about 7% of the RFOUT power
+xrtap tap balun_in gnd rppd w=1u l=1.49u                        ; 450 ohm, takes about 10% of the RFOUT power
 * Emitter return of the common-base device, resonant with the base input of the
 * common-emitter device near 140 GHz. Q of 10 at 140 GHz.
 lchoke balun_in choke 143p
@@ -26,13 +26,15 @@ xqcb balun_out cb_base balun_in gnd npn13G2 Nx=1                ; same as the co
 xrcb ibias cb_base gnd rppd w=0.5u l=1.67u                      ; 1 kohm
 xccb cb_base gnd cap_cmim w=15u l=15u                           ; 340 fF, grounds the base at 140 GHz
 * The tap drives the common-base emitter nearly as a current, so the balun's
-* conversion goes as the load over the bias current. The bias is PTAT, so an rsil
-* load (+3100 ppm/K) holds the detected span flat from -40 to 105 C. 289 ohm with the
-* inductor gives 0.33 V of drop at slow_hot, the most that leaves stage 1 its tail.
-xrload vcc15 balun_peak gnd rsil w=1u l=38.2u                   ; 276 ohm
-* shunt peaking, 1 nH with Q of 10 at 20 GHz
-lpeak balun_peak balun_peak_loss 1n
-rpeak balun_peak_loss balun_out 12.6
+* conversion goes as the load over the PTAT bias current. Half the load is rsil
+* (+3100 ppm/K), which holds the detected span within 1.1 dB over the corners; an
+* all-rsil load did better on the span but put 390 ohm on this node at slow_hot,
+* where it alone took 29 ps to rise.
+xrload vcc15 balun_mid gnd rppd w=2u l=0.9u                     ; 150 ohm
+xrloadsil balun_mid balun_peak gnd rsil w=1u l=16.7u            ; 126 ohm
+* shunt peaking, 1.4 nH with Q of 10 at 20 GHz
+lpeak balun_peak balun_peak_loss 1.4n
+rpeak balun_peak_loss balun_out 17.6
 cwout balun_out gnd 5f                                          ; wire estimate
 
 * REPLICA
@@ -44,7 +46,8 @@ xqrcb replica_out replica_cb_base replica_emitter gnd npn13G2 Nx=1
 xrrcb ibias replica_cb_base gnd rppd w=0.5u l=1.67u             ; 1 kohm
 xcrcb replica_cb_base gnd cap_cmim w=15u l=15u                  ; 340 fF
 xrremitter replica_emitter gnd gnd rsil w=2u l=2.36u            ; 12.6 ohm
-xrrload vcc15 replica_out gnd rsil w=1u l=40u                   ; 289 ohm, the balun load and the inductor's loss
+xrrload vcc15 replica_mid gnd rppd w=2u l=0.9u                  ; 150 ohm, as the balun load
+xrrloadsil replica_mid replica_out gnd rsil w=1u l=19.2u        ; 144 ohm, the balun's rsil and the inductor's loss
 cwreplica replica_out gnd 5f                                    ; wire estimate
 * A quiet base for the reference side of stage 1. Without it the tail's swing
 * reaches replica_out through the base-emitter capacitance and the pair's
@@ -54,8 +57,8 @@ xcreplica replica_out gnd cap_cmim w=25u l=25u                  ; 0.94 pF, 0.27 
 * STAGE 1
 * Undegenerated pair; its gain is its drop over VT plus the emitter resistance,
 * so a PTAT tail and rppd loads keep it flat over temperature.
-xq1 first_plus balun_out first_tail gnd npn13G2 Nx=2            ; Nx=2 halves the card's 28 ohm emitter resistance
-xq2 first_minus replica_out first_tail gnd npn13G2 Nx=2
+xq1 first_plus balun_out first_tail gnd npn13G2 Nx=1            ; Nx=1, half the load on balun_out of Nx=2
+xq2 first_minus replica_out first_tail gnd npn13G2 Nx=1
 xr1p vcc15 first_plus_peak gnd rppd w=2u l=2.1u                 ; 290 ohm, 0.27 V drop at 27 C
 lpeak1p first_plus_peak first_plus_loss 0.8n                    ; shunt peaking, Q of 10 at 20 GHz
 rpeak1p first_plus_loss first_plus 10

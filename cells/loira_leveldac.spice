@@ -33,8 +33,8 @@ xmpbias pbias pbias vcc15 vcc15 sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p
 xmpsum step_top pbias vcc15 vcc15 sg13_hv_pmos w=124u l=2u ng=16 as=25.885p ad=23.56p ps=146.18u pd=130.08u ; 31 units, the five tails together
 xmpa step_bottom pbias vcc15 vcc15 sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 16 units, 50 uA into the first diode
 xmpc second_bottom pbias vcc15 vcc15 sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 16 units, 50 uA into the second diode
-xmpoffset second_bottom pbias vcc15 vcc15 sg13_hv_pmos w=128u l=2u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u ; 32 units, offset current through the second resistor
-xmnoffset second_top iref gnd gnd sg13_hv_nmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 32 units, returns the offset current
+xmpoffset second_bottom pbias vcc15 vcc15 sg13_hv_pmos w=328u l=2u ng=16 as=68.47p ad=62.32p ps=375.68u pd=334.08u ; 82 units, offset current through the second resistor
+xmnoffset second_top iref gnd gnd sg13_hv_nmos w=164u l=2u ng=16 as=34.235p ad=31.16p ps=191.18u pd=170.08u ; 82 units, returns the offset current
 
 * LINEAR STEP
 * Each bit steers its tail from step_bottom when high and from step_top when low, so
@@ -54,21 +54,21 @@ xmsteerhigh3 step_bottom high3 tail3 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p
 xmsteerlow3 step_top low3 tail3 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsteerhigh4 step_bottom high4 tail4 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsteerlow4 step_top low4 tail4 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrstep step_top step_bottom gnd rppd w=2u l=2.13u ; 310 ohm, about 1 mV a code
+xrstep step_top step_bottom gnd rppd w=2u l=4.8u ; 654 ohm, about 2 mV a code
 
 * FIRST EXPONENTIAL
-xqstep step_bottom step_bottom gnd gnd npn13G2 Nx=1 ; 50 uA diode
-xqgrow grow step_top gnd gnd npn13G2 Nx=1 ; 50 uA at code 0, 3.8% more a code
-xqgrowcopy second_bottom step_top gnd gnd npn13G2 Nx=1 ; takes the growing current back out of the second diode
-xmgrowdiode grow grow vcc15 vcc15 sg13_lv_pmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u ; short and narrow for a fast pole
-xmgrowout second_top grow vcc15 vcc15 sg13_lv_pmos w=2.6u l=0.13u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u ; copies the growing current
+xqstep step_bottom step_bottom gnd gnd npn13G2 Nx=2 ; 50 uA diode
+xqgrow grow step_top gnd gnd npn13G2 Nx=2 ; 50 uA at code 0, growing by a fixed ratio a code
+xqgrowcopy second_bottom step_top gnd gnd npn13G2 Nx=2 ; takes the growing current back out of the second diode
+xmgrowdiode grow grow vcc15 vcc15 sg13_lv_pmos w=10.4u l=0.26u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u ; short and narrow for a fast pole
+xmgrowout second_top grow vcc15 vcc15 sg13_lv_pmos w=10.4u l=0.26u ng=2 as=3.536p ad=1.976p ps=22.16u pd=11.16u ; copies the growing current
 
 * SECOND EXPONENTIAL
-xrsecond second_top second_bottom gnd rppd w=2u l=5.62u ; 760 ohm
+xrsecond second_top second_bottom gnd rppd w=2u l=2.36u ; 339 ohm
 xqsecond second_bottom second_bottom gnd gnd npn13G2 Nx=1 ; 50 uA diode
-xqout out second_top gnd gnd npn13G2 Nx=4 ; 46 uA at code 0 to 1.2 mA at code 31
-xmoutdiode out out vcc15 vcc15 sg13_lv_pmos w=43u l=0.13u ng=4 as=11.395p ad=8.17p ps=66.62u pd=44.52u ; short for a fast pole
-xmoutfeed vlevel out vcc15 vcc15 sg13_lv_pmos w=43u l=0.13u ng=4 as=11.395p ad=8.17p ps=66.62u pd=44.52u ; feeds the stage 1 reference
+xqout out second_top gnd gnd npn13G2 Nx=8 ; 30 uA at code 0 to 1.2 mA at code 31
+xmoutdiode out out vcc15 vcc15 sg13_lv_pmos w=86u l=0.26u ng=8 as=19.565p ad=16.34p ps=111.14u pd=89.04u ; short for a fast pole
+xmoutfeed vlevel out vcc15 vcc15 sg13_lv_pmos w=86u l=0.26u ng=8 as=19.565p ad=16.34p ps=111.14u pd=89.04u ; feeds the stage 1 reference
 
 * STAGE 1 REFERENCE
 xqreference vlevel reference_base gnd gnd npn13G2 Nx=1 ; a fifth of stage 1 at equal density

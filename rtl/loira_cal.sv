@@ -1,8 +1,8 @@
 // Start-up search of the output level code, then of the LSB trim in two passes, the second swapped, and their mean.
 module loira_cal #(
-    // Comparisons a bit, decided by majority; odd. The detector carries about 2.4 mV rms
-    // a sample at tt (det_noise) against 0.4 mV of V01 - Vth a trim code.
-    parameter int TRIALS = 127
+    // Comparisons a bit, decided by majority; odd. The detector carries about 6.4 mV rms
+    // a sample at tt (det_noise) against about 0.45 mV of V01 - Vth a trim code.
+    parameter int TRIALS = 511
 ) (
     input  logic       clk,
     input  logic       rst_n,

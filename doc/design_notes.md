@@ -95,6 +95,23 @@ Figures name the bench and corner that gave them; all are from schematics.
   feeds the detector a PTAT current scaled by the rppd sheet resistance and loads vdet
   with the idle sampler's switch capacitance.
 
+- **The first detector's span spread 7 dB over the corners and was too small.** Its
+  resistor tails made the gain pair's current follow headroom and Vbe, and the balun's
+  conversion fell as 1/T. The tails are now PTAT mirrors off the bias diode, the
+  balun load is half rsil, and two baseband stages with shunt peaking raise the span
+  at +1 dBm from 31 to 70 mV (first cut) to 256 to 321 mV (det_block, four corners).
+- **An all-rsil balun load made slow_hot slow.** It held the span within 0.6 dB, but
+  its +3100 ppm/K and wcs corner put 390 ohm on the balun node at slow_hot, and the
+  detector alone rose in 43 ps there (det_block). Half rppd, an Nx=1 first pair and
+  1.4 nH of peaking bring slow_hot to 29 ps. A 450 ohm tap, 1.8 dB more than 650 ohm,
+  returns the conversion that the smaller pair gave up.
+- **The sampler's coupling plate floated in mission mode.** That stopped Newton at the
+  tight tolerances of det_law. A small switch now parks the plate at ground while
+  sel and clamp are low.
+- **The detector's noise grew with its gain.** det_noise (an estimate from .noise) gives
+  6.4 mV rms a sample at tt against 2.4 mV before, so the logic now votes over 511
+  comparisons a bit.
+
 - **The detector's residue was marginal at slow_hot.** With the sampler switched out of
   vdet the carrier residue fell to 19.95 dB there (det_step). A 10 fF cap_cmim on the
   balun output and its replica makes the first of the two low-pass poles; the residue
