@@ -99,12 +99,12 @@ Figures name the bench and corner that gave them; all are from schematics.
   resistor tails made the gain pair's current follow headroom and Vbe, and the balun's
   conversion fell as 1/T. The tails are now PTAT mirrors off the bias diode, the
   balun load is half rsil, and two baseband stages with shunt peaking raise the span
-  at +1 dBm from 31 to 70 mV (first cut) to 256 to 321 mV (det_block, four corners).
+  at +1 dBm from 31 to 155 mV (first cut) to 256 to 321 mV (det_block, four corners).
 - **An all-rsil balun load made slow_hot slow.** It held the span within 0.6 dB, but
   its +3100 ppm/K and wcs corner put 390 ohm on the balun node at slow_hot, and the
   detector alone rose in 43 ps there (det_block). Half rppd, an Nx=1 first pair and
-  1.4 nH of peaking bring slow_hot to 29 ps. A 450 ohm tap, 1.8 dB more than 650 ohm,
-  returns the conversion that the smaller pair gave up.
+  1.4 nH of peaking bring slow_hot to 29 ps. A 450 ohm tap (650 ohm before) takes more
+  of RFOUT and returns the conversion that the smaller pair gave up.
 - **The sampler's coupling plate floated in mission mode.** That stopped Newton at the
   tight tolerances of det_law. A small switch now parks the plate at ground while
   sel and clamp are low.
