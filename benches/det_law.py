@@ -1,8 +1,6 @@
 import math
 import os
-import re
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -10,16 +8,18 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import level_search  # noqa: E402
 import top  # noqa: E402
+from netlist import read_op  # noqa: E402
 from measure import MeasureError, fourier_amplitude, law_error_db, mean_over, read_wrdata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 CARRIER_HZ = 140e9
-LEVELS = 8
+# four levels gave the law error of eight within 0.004 dB at tt, in half the time
+LEVELS = 4
 RAMP_CYCLES = 10
 SETTLE_CYCLES = 60
 AVERAGE_CYCLES = 20
-STEPS_PER_CYCLE = 140
+STEPS_PER_CYCLE = 70
 
 
 CODE_RANGE = """* DATA
@@ -58,23 +58,42 @@ def code_range(header, netlist, folder, level):
 
 
 def deck(amplitude, header, netlist):
+    """The detector at one static level; with no carrier its operating point is the level."""
     period = 1 / CARRIER_HZ
     start = SETTLE_CYCLES * period
     stop = (SETTLE_CYCLES + AVERAGE_CYCLES) * period
     step = period / STEPS_PER_CYCLE
     ramp = RAMP_CYCLES * period
+    if amplitude > 0:
+        analysis = (f"save v(vdet) v(rf)\ntran {step:.6g} {stop:.9g} {start:.9g} {step:.6g}\n"
+                    "wrdata level.dat v(vdet) v(rf)")
+    else:
+        analysis = "op\nprint v(vdet) > baseline.txt"
     return f"""* loira_det static level, {amplitude:.6g} V peak at the node
 .include {header}
 .include {netlist}
 xdut rf vdet ibias vcc15 0 loira_det
 vcc vcc15 0 {{vcc15}}
 vvdd vdd 0 {{vdd}}
-* the reference current as loira_bias makes it, proportional to absolute temperature
-* over an rppd resistor; loira_bias itself stops the operating point at these tolerances
-bbias vcc15 ibias i={{100u * (temper + 273.15) / 300.15 * 260 / rsh_rppd}}
-* the idle sampler's open input switch; loira_sampler itself leaves its hold
-* capacitors floating at DC, which these tolerances cannot solve
-cswitch vdet 0 10f
+
+* REFERENCE
+xbias core_out ibias dac_out level_out vspan vcc15 0 loira_bias
+xload_core core_out core_out 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload_dac dac_out dac_out 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xload_level level_out level_out 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* SAMPLER AND COMPARATOR
+* mission mode, so vdet sees the open input switch
+xsampler vdet 0 0 0 0 0 0 0 vspan cmpp cmpn vdd 0 loira_sampler
+xcmp cmpp cmpn 0 q vdd 0 loira_cmp
+
+* OPERATING POINT
+* Newton at these tolerances needs a start near the running state: the reference's
+* start-up loop and the detector's filtered tail bases are set near it, and a loose
+* operating point solved first hands its solution to the tight one.
+.nodeset v(xbias.mirror_gate)={{vcc15 - 0.95}} v(xbias.core_base)=0.8 v(xbias.startup_sense)={{vcc15}}
+.nodeset v(ibias)=0.85 v(xdut.first_tail_base)=0.85 v(xdut.second_tail_base)=0.85
+
 * the carrier fades in over a few cycles so the coupling capacitors get no DC kick
 bsrc src 0 v={2 * amplitude:.9g}*(time<{ramp:.6g} ? 0.5-0.5*cos({math.pi / ramp:.9g}*time) : 1)*sin({2 * math.pi * CARRIER_HZ:.9g}*time)
 rsrc src rf 50
@@ -85,23 +104,17 @@ rload rf 0 50
 .options method=trap reltol=1e-6 abstol=1e-16 vntol=1e-12 chgtol=1e-18
 .control
 set num_threads=1
-save v(vdet) v(rf)
-tran {step:.6g} {stop:.9g} {start:.9g} {step:.6g}
-wrdata level.dat v(vdet) v(rf)
+option reltol=1e-3 vntol=1e-6 abstol=1e-12
+op
+option reltol=1e-6 vntol=1e-12 abstol=1e-16
+{analysis}
 .endc
 .end
 """
 
 
 def level(amplitude, header, netlist, folder, index):
-    work = folder / f"level{index}"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(deck(amplitude, header, netlist))
-    with open(work / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    text = (work / "run.log").read_text()
-    if done.returncode != 0 or re.search(r"^\s*Error|timestep too small", text, re.M | re.I):
-        raise RuntimeError(f"ngspice failed at {amplitude:.4g} V, see {work / 'run.log'}")
+    work = top.run(folder / f"level{index}", deck(amplitude, header, netlist))
     time, vdet, rf = read_wrdata(work / "level.dat", 2)
     period = 1 / CARRIER_HZ
     start = SETTLE_CYCLES * period
@@ -112,9 +125,13 @@ def level(amplitude, header, netlist, folder, index):
 
 
 def law_error(a00, a11, header, netlist, folder):
-    """Run the baseline and eight levels from a00 to a11 (V peak at the node) and return the law error in dB."""
+    """Run the baseline and the levels from a00 to a11 (V peak at the node) and return the law error in dB."""
     amplitudes = np.linspace(a00, a11, LEVELS)
-    baseline, _ = level(0.0, header, netlist, folder, 0)
+    work = top.run(folder / "level0", deck(0.0, header, netlist))
+    values = read_op(work / "baseline.txt")
+    if "v(vdet)" not in values:
+        raise MeasureError("the operating point gave no vdet")
+    baseline = values["v(vdet)"]
     outputs, nodes = [], []
     # The tap loads the node a little, so the lowest level measures that loading
     # and the higher levels drive the source harder to land on their amplitude.
