@@ -102,3 +102,44 @@ the table keeps the case, its severity, the fix and the test or run that covers 
      - high
      - A resistor in series with the two Vbb diodes lifts Vbb to about 2.05 V.
      - tx_levels prints vce_max_v, held to 1.6 V by the project's own row.
+   * - DR10
+     - The first cut's RFOUT at code 11 ran from -3.9 dBm at slow_hot to +9.8 dBm
+       at fast_cold, because the amplifier's gain follows the npn13G2's fT, so no
+       fixed tap gave eye_step at slow_hot and det_law at fast_cold.
+     - high
+     - An output level loop: at start-up the logic sets the amplifier's gain with
+       a 5-bit level code until the detected code-10 span meets a reference, then
+       trims the LSB.
+     - tx_levels, link, det_step and det_law run the level search on transistors
+       at their corner first; own rows level_landing and level_top.
+   * - DR11
+     - A stage bias raises the gain only a little at slow_hot, where the stages
+       already run near peak fT, so the search would stop at the top code.
+     - high
+     - The drive is built in and the code only lowers the gain. The carrier
+       network gives the units more swing (LO+ from 65 to 135 mV), and stage 1 is
+       neutralized, which raises the top gain.
+     - level_top at every corner; p11 at the top code in the block runs.
+   * - DR12
+     - Lowering the output stage's bias compresses code 11.
+     - high
+     - The output stage keeps a fixed bias; only stage 1's gain moves.
+     - pa_gain compression at the codes it runs.
+   * - DR13
+     - A PTAT span reference leaves the slow corners short of eye_step.
+     - high
+     - vspan is flat over temperature, from a PTAT and a Vbe-derived current in
+       one rppd.
+     - level_landing at every corner; link step_min_mv at slow_cold and slow_hot.
+   * - DR14
+     - The trim moves code 11, so a level set on code 11 before the trim lands
+       off after it.
+     - medium
+     - The level pass runs on code 10, the MSB alone, against 4/9 of the wanted
+       00-to-11 span.
+     - calibrate prints the span at the final codes beside the level code.
+   * - DR15
+     - A level DAC linear in current gives steps of several dB at the bottom.
+     - medium
+     - The level code sets stage 1 exponentially, a constant gain step a code.
+     - pa_gain prints level_range_db and level_step_max_db.

@@ -161,6 +161,11 @@ Figures name the bench and corner that gave them; all are from schematics.
   do not share, while one trim code moves V01 - Vth by about 0.4 mV. The logic now
   decides each bit by majority over TRIALS comparisons, 127 by default.
 
+- **The calibration bench stalled at its first time point.** With the level code and
+  the level-at-top flag, the logic's one output vector grew to 33 bits, and ngspice's
+  Icarus bridge then never left time zero. The pass codes now have a vector of their
+  own, so neither passes 32 bits.
+
 ## Open
 
 - **The output level spreads 13.6 dB over the corners.** Code 11 at RFOUT runs from
