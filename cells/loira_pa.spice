@@ -1,11 +1,10 @@
 .subckt loira_pa in dump vlevel out vcc25 vcc15 gnd
 
 * CORE LOAD CHOKE
-* The core collectors sit at vcc25 through this choke, so it also tunes out their 22 fF.
-* The core sees under 50 ohm because each unit that turns on lowers the collector
-* impedance; at 115 ohm the code-11 level came out 7% short of three LSB steps.
-lcore in core_loss 38p ; with xcin and the stage 1 input leaves about 47 ohm real at in, Q 15 at 140 GHz
-rcore core_loss vcc25 2.23
+* The core collectors sit at vcc25 through this choke, so it also tunes out their 22 fF
+* and the off-state capacitance of the level shunts.
+lcore in core_loss 11.3p ; with xcin and the stage 1 input leaves about 50 ohm real at in at the top code, Q 15 at 140 GHz
+rcore core_loss vcc25 0.66
 
 * DUMP LOAD CHOKE
 * the dump twins' collectors see what the core sees, 50 pH with Q = 15 and 120 ohm
@@ -13,18 +12,36 @@ ldump vcc25 dump_loss 50p
 rdumpq dump_loss dump 2.9
 xrdump vcc25 dump gnd rppd w=2u l=0.66u
 
+* LEVEL SHUNTS
+* The level code sets the gain by how much of the core current these shunts take ahead
+* of stage 1, so both stages keep their bias and stage 1 sees less drive at the lower
+* codes. A stage bias cannot do this: at the landing codes stage 1 must still carry the
+* 140 GHz current that the output needs, which is larger than a reduced bias.
+* vlevel is the shared gate voltage from loira_leveldac, 0.3 V (off) to 1.2 V.
+xrgate vlevel gate gnd rppd w=1u l=1.65u ; 490 ohm, leaves the gates floating at 140 GHz
+* The floating gates follow about half the drain swing through Cgd, which keeps the
+* channel conductance steady over the cycle; with the gates held at RF ground the
+* shunts added up to 0.5 dB of expansion near threshold at slow_hot.
+xcshunt in shunt cap_cmim w=25.8u l=25.8u ; 1 pF DC block, in sits at vcc25
+xrshunt shunt gnd gnd rppd w=1u l=5u ; 1.35 kohm, holds the drain at ground
+xmshunt shunt gate gnd gnd sg13_lv_nmos w=170u l=0.13u ng=86 as=32.89p ad=32.3p ps=207.2u pd=202.7u ; about 5 ohm at 1.15 V, 20 dB below the top code
+xcbaseshunt base1 baseshunt cap_cmim w=18.3u l=18.3u ; 0.5 pF DC block
+xrbaseshunt baseshunt gnd gnd rppd w=1u l=5u ; 1.35 kohm, holds the drain at ground
+xmbaseshunt baseshunt gate gnd gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; takes base current too, adds about 1 dB of range at code 0
+
 * INPUT MATCH
-xcin in base1 cap_cmim w=5.5u l=5.5u ; 46 fF series, light step-up from the base
-lbase1 base1 base1_loss 65p ; tunes the base capacitance, Q 15 at 140 GHz
-rbase1 base1_loss base1_return 3.81
+xcin in base1 cap_cmim w=5.36u l=5.36u ; 43 fF series, light step-up from the base
+lbase1 base1 base1_loss 110p ; tunes the base and shunt capacitance, Q 15 at 140 GHz
+rbase1 base1_loss base1_return 6.45
 * The damping resistors hold mu above 1.1 even if the drawn inductors reach Q 30.
 * Without them the margin rests on the inductor loss, and fast_cold fell to mu 0.2 near 75 GHz at Q 30.
 xrdamping1 base1_return bypass1 gnd rsil w=4u l=1.83u ; 5.4 ohm
 xcbypass1 bypass1 gnd cap_cmim w=18.2u l=18.2u ; 0.5 pF, RF ground for the base feed
 
 * STAGE 1 BIAS
-* loira_leveldac sets the base voltage, so the stage current follows the level code
-xrbase1 vlevel bypass1 gnd rppd w=4u l=0.5u ; 50 ohm, loira_leveldac's reference carries five times it
+xrreference1 vcc15 bias1 gnd rppd w=4u l=8.6u ; 575 ohm, 1.1 mA into the diode
+xqdiode1 bias1 bias1 gnd gnd npn13G2 Nx=1 ; mirrors about 1:5.5 into xq1
+xrbase1 bias1 bypass1 gnd rppd w=1u l=0.51u ; 200 ohm
 
 * STAGE 1
 * Both stages run at 1.2 to 1.6 mA per emitter, below peak fT, because fT then rises
@@ -35,8 +52,6 @@ rcollector1 collector1_loss vcc15 1.47
 
 * NEUTRALIZATION
 * The inductor resonates with the 9 fF base-collector capacitance of xq1 at 140 GHz.
-* It raises the gain by about 3.5 dB and lets the level code take stage 1 down by
-* 18 dB; without it the feedthrough held the gain within 13 dB of the top.
 lneutral collector1 neutral_loss 150p ; Q 15 at 140 GHz
 rneutral neutral_loss neutral_block 8.79
 xcneutral neutral_block base1 cap_cmim w=18.2u l=18.2u ; 0.5 pF DC block
@@ -76,4 +91,5 @@ cwcollector1 collector1 gnd 3f ; wire estimate
 cwbase2 base2 gnd 3f ; wire estimate
 cwcollector2 collector2 gnd 3f ; wire estimate
 cwout out gnd 3f ; wire estimate
+cwshunt shunt gnd 3f ; wire estimate
 .ends loira_pa

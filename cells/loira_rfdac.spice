@@ -23,26 +23,29 @@ xqswitcha middlea d1 emittera gnd npn13G2 Nx=1
 * 50 ohm degeneration, as in the driver's replica
 xrdegena emittera gnd gnd rppd w=4u l=0.5u
 xcmiddlea middlea gnd cap_cmim w=11u l=11u
-* neutralization from LO-, which runs at about a third of LO+, so 4.8 fF cancels the
-* upper device's Cbc; 120 ohm in series copies the lag of the Cbc feedthrough
-xcneutrala neutrala out cap_cmim w=1.75u l=1.75u
-xrneutrala lon neutrala gnd rppd w=2u l=0.7u
+* neutralization from LO-, which runs at about 0.75 of LO+, so 2.2 fF cancels the upper
+* device's Cbc; 59 ohm with the joint's 1.3 fF of wiring copies the lag of the feedthrough.
+* It is the smallest cap_cmim that the MIM area rule allows, because the collectors feed
+* current back into LO- through these capacitors, and that current turns with the
+* transistor corners; a larger LO- swing dilutes it.
+xcneutrala neutrala out cap_cmim w=1.15u l=1.15u
+xrneutrala lon neutrala gnd rppd w=3.4u l=0.5u
 
 * LSB UNIT
 xqupperl out lop middlel gnd npn13G2 Nx=1
 xqswitchl middlel d0 emitterl gnd npn13G2 Nx=1
 xrdegenl emitterl gnd gnd rppd w=4u l=0.5u
 xcmiddlel middlel gnd cap_cmim w=11u l=11u
-xcneutrall neutrall out cap_cmim w=1.75u l=1.75u
-xrneutrall lon neutrall gnd rppd w=2u l=0.7u
+xcneutrall neutrall out cap_cmim w=1.15u l=1.15u
+xrneutrall lon neutrall gnd rppd w=3.4u l=0.5u
 
 * MSB UNIT B
 xqupperb out lop middleb gnd npn13G2 Nx=1
 xqswitchb middleb d1 emitterb gnd npn13G2 Nx=1
 xrdegenb emitterb gnd gnd rppd w=4u l=0.5u
 xcmiddleb middleb gnd cap_cmim w=11u l=11u
-xcneutralb neutralb out cap_cmim w=1.75u l=1.75u
-xrneutralb lon neutralb gnd rppd w=2u l=0.7u
+xcneutralb neutralb out cap_cmim w=1.15u l=1.15u
+xrneutralb lon neutralb gnd rppd w=3.4u l=0.5u
 
 * DUMP UNITS
 * each unit has a twin on the complementary data that steers its current into
@@ -51,21 +54,21 @@ xqdumpa dump lop dmiddlea gnd npn13G2 Nx=1
 xqdswitcha dmiddlea d1b demittera gnd npn13G2 Nx=1
 xrddegena demittera gnd gnd rppd w=4u l=0.5u
 xcdmiddlea dmiddlea gnd cap_cmim w=11u l=11u
-xcdneutrala dneutrala dump cap_cmim w=1.75u l=1.75u
-xrdneutrala lon dneutrala gnd rppd w=2u l=0.7u
+xcdneutrala dneutrala dump cap_cmim w=1.15u l=1.15u
+xrdneutrala lon dneutrala gnd rppd w=3.4u l=0.5u
 
 xqdumpl dump lop dmiddlel gnd npn13G2 Nx=1
 xqdswitchl dmiddlel d0b demitterl gnd npn13G2 Nx=1
 xrddegenl demitterl gnd gnd rppd w=4u l=0.5u
 xcdmiddlel dmiddlel gnd cap_cmim w=11u l=11u
-xcdneutrall dneutrall dump cap_cmim w=1.75u l=1.75u
-xrdneutrall lon dneutrall gnd rppd w=2u l=0.7u
+xcdneutrall dneutrall dump cap_cmim w=1.15u l=1.15u
+xrdneutrall lon dneutrall gnd rppd w=3.4u l=0.5u
 
 xqdumpb dump lop dmiddleb gnd npn13G2 Nx=1
 xqdswitchb dmiddleb d1b demitterb gnd npn13G2 Nx=1
 xrddegenb demitterb gnd gnd rppd w=4u l=0.5u
 xcdmiddleb dmiddleb gnd cap_cmim w=11u l=11u
-xcdneutralb dneutralb dump cap_cmim w=1.75u l=1.75u
-xrdneutralb lon dneutralb gnd rppd w=2u l=0.7u
+xcdneutralb dneutralb dump cap_cmim w=1.15u l=1.15u
+xrdneutralb lon dneutralb gnd rppd w=3.4u l=0.5u
 
 .ends loira_rfdac

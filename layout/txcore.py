@@ -35,6 +35,7 @@ SUPPLY_WIRE = 1.6  # supply tracks and spines
 RF = {"lop", "lon", "out", "dump"}  # the carrier's nets keep this far from other tracks
 RF_SPACE = 3.0
 RF_ORDER = {"lop": 0, "out": 1, "dump": 1, "lon": 2}
+COLLECTORS = {"out", "dump"}
 DATA = {"d1", "d1b", "d0", "d0b", "outb"}  # the switches' drive, whose edges the wiring slows
 DATA_SPACE = 1.5
 
@@ -450,6 +451,13 @@ def positions(start, nets):
     return found, edge
 
 
+def track_order(net, nets):
+    """A net's place in its channel, counted from the row. Ground shields LO+ where a collector shares the channel."""
+    if net == "gnd" and "lop" in nets and COLLECTORS & set(nets):
+        return 0.5
+    return RF_ORDER.get(net, 3 if net in DATA else 4)
+
+
 def route_block(name, rows, external):
     """Rows of parts, each with a channel of Metal3 tracks above it, one a net.
 
@@ -475,9 +483,10 @@ def route_block(name, rows, external):
     count = Counter(mapping[terminal] for row in rows for part, mapping in row for terminal, _ in part.pins)
     through = {net for net in external if count[net] == 1 and net in top_pins}
     channels[-1] = [net for net in channels[-1] if net not in through]
-    # The carrier's nets lie nearest their row, so that their stubs are the shortest. The output lies between
-    # LO+ and LO-, whose couplings onto it then cancel in part, as the neutralizing capacitors do.
-    channels = [sorted(nets, key=lambda net: RF_ORDER.get(net, 3 if net in DATA else 4)) for nets in channels]
+    # The carrier's nets lie nearest their row, so that their stubs are the shortest. Ground runs between LO+
+    # and the collectors, since their coupling adds to the Cbc leakage without following its corners; unshielded,
+    # LO+ and the output shared 1.1 fF. LO- lies beyond the collector, as its coupling joins the neutralization.
+    channels = [sorted(nets, key=lambda net: track_order(net, nets)) for nets in channels]
     zone = [net for net in seen if len(spans[net]) > 1 or (net in external and net not in top_pins)]
     slot, zone_edge = positions(ZONE, zone)
     start = zone_edge + GAP if zone else 0.0

@@ -51,15 +51,25 @@ Figures name the bench and corner that gave them; all are from schematics.
   current moved the leakage phasor from 108 to 123 degrees against LO+, away from what
   the neutralization cancels. 260 ohm CML loads widen the swing to 0.43 V there, and
   the leakage phase now lies within 105 to 109 degrees at every corner.
-- **The lattice's LO- does not track the leakage over the corners.** Cancelling the
-  leakage needs LO- at 1.12 times its typical ratio to LO+ at slow_hot and 0.92 at
-  fast_cold, while the lattice gives 1.28 and 0.70, because its LO- arm follows the
-  capacitor and resistor corners. The neutralizing capacitors are sized between the
-  two (4.9 fF with 120 ohm), which leaves code 00 25 dB down at slow_hot and fast_cold
-  and 38 dB at tt in the core alone. A two-section high-pass and a low-pass from LO+
-  to LO-, and lattices with a resistive neutralization branch, were tried in a linear
-  model fed by the measured base admittances, and two of the lattices in transistor
-  runs; none tracked better.
+- **The lattice's LO- followed the rsil load, not the leakage.** The LO-/LO+ ratio
+  that cancels the leakage stays within 6% and 4 degrees over the four corners, while
+  the lattice's ratio moved from 0.70 to 1.20 of its typical value, because its LO-
+  rode on a cap_cmim times a 6 ohm rsil load. A series-C, shunt-L LO+ arm and a
+  series-L, shunt-C LO- arm with an rppd load move it a third as much, and code 00
+  now lies 30 to 38 dB below code 11 on the extracted core at the four corners
+  (core_levels).
+- **The neutralization lagged 21 degrees on the extracted core.** The joint between
+  each cap and its resistor carries 1.1 to 1.3 fF to ground, and with 120 ohm in
+  series it lagged too much. 59 ohm, the shortest rppd, fixes it.
+- **The collectors fed current back into LO- through the neutralizing caps.** At code
+  00 the dump drove LO- with about 29 mS of LO+, turning 16 degrees at slow_hot. The
+  smallest caps (2.2 fF) with LO- near 100 mV halve the effect.
+- **LO+ and the output shared 1.1 fF of channel wiring.** A ground track now runs
+  between them, and 0.32 fF remain inside the units.
+- **The hardest crossed corner needs 1.36 times the typical LO-/LO+ ratio.** With ss
+  transistors and bcs passives the upper devices' Cbc rises while the cap_cmim falls,
+  which no passive network follows; code 00 sits 26 to 28 dB down there. An off
+  npn13G2's base-collector junction in place of each cap_cmim would track it.
 
 ## Drivers and trim
 
