@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 CARRIER = 140e9
-CYCLES = 20
+CYCLES = 10
 CODES = ("00", "01", "10", "11")
 
 

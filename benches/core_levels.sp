@@ -42,6 +42,8 @@ rload rfout 0 50
 
 .control
 set num_threads=1
+* the core node settles within 0.1% of its level by 80 ps, so 160 ps leaves ten
+* settled carrier cycles for the post step
 save v(core) v(lop) v(lon)
 foreach code 00 01 10 11
   if $code = 00
@@ -61,7 +63,7 @@ foreach code 00 01 10 11
     alterparam b0 = 1
   end
   reset
-  tran 0.15p 300p 0 0.15p
+  tran 0.15p 160p 0 0.15p
   wrdata core{$code}.txt v(core) v(lop) v(lon)
   destroy all
 end
