@@ -1,4 +1,4 @@
-* loira_pa small-signal stability from 1 to 300 GHz at level codes 0 and 31
+* loira_pa small-signal stability from 1 to 300 GHz at level codes 0, 16 and 31
 .include cells/loira_leveldac.spice
 
 * SUPPLIES
@@ -13,6 +13,14 @@ vdet_low det_low 0 0.8
 vdac_low dac_low 0 0.6
 xlevel_low 0 0 0 0 0 level_low vlevel_low vcc15 0 loira_leveldac
 xamplifier_low in_low dump_low vlevel_low out_low vcc25 vcc15 0 loira_pa
+
+* CODE 16
+xbias_middle core_middle det_middle dac_middle level_middle span_middle vcc15 0 loira_bias
+vcore_middle core_middle 0 0.8
+vdet_middle det_middle 0 0.8
+vdac_middle dac_middle 0 0.6
+xlevel_middle bits 0 0 0 0 level_middle vlevel_middle vcc15 0 loira_leveldac
+xamplifier_middle in_middle dump_middle vlevel_middle out_middle vcc25 vcc15 0 loira_pa
 
 * CODE 31
 xbias_top core_top det_top dac_top level_top span_top vcc15 0 loira_bias
@@ -29,6 +37,18 @@ vport1 in_low 0 dc {vcc25} ac 1 portnum 1 z0 50
 vport2 out_low 0 dc 0 ac 1 portnum 2 z0 50
 vport3 in_top 0 dc {vcc25} ac 1 portnum 3 z0 50
 vport4 out_top 0 dc 0 ac 1 portnum 4 z0 50
+vport5 in_middle 0 dc {vcc25} ac 1 portnum 5 z0 50
+vport6 out_middle 0 dc 0 ac 1 portnum 6 z0 50
+
+* STARTING POINT
+* Without it the operating point falls back on gmin stepping: the sg13_hv mirror
+* diodes start from zero volts, where their model gives Newton no usable slope.
+.nodeset v(xbias_low.mirror_gate)={vcc15 - 0.95} v(xbias_low.core_base)=0.8 v(xbias_low.startup_sense)={vcc15}
+.nodeset v(xbias_middle.mirror_gate)={vcc15 - 0.95} v(xbias_middle.core_base)=0.8 v(xbias_middle.startup_sense)={vcc15}
+.nodeset v(xbias_top.mirror_gate)={vcc15 - 0.95} v(xbias_top.core_base)=0.8 v(xbias_top.startup_sense)={vcc15}
+.nodeset v(level_low)=0.85 v(xlevel_low.pbias)=0.55 v(xlevel_low.step_top)=0.78 v(xlevel_low.step_bottom)=0.72 v(xlevel_low.grow)=1.0 v(vlevel_low)=0.6
+.nodeset v(level_middle)=0.85 v(xlevel_middle.pbias)=0.55 v(xlevel_middle.step_top)=0.78 v(xlevel_middle.step_bottom)=0.72 v(xlevel_middle.grow)=1.0 v(vlevel_middle)=0.6
+.nodeset v(level_top)=0.85 v(xlevel_top.pbias)=0.55 v(xlevel_top.step_top)=0.78 v(xlevel_top.step_bottom)=0.72 v(xlevel_top.grow)=1.0 v(vlevel_top)=0.6
 
 .control
 set num_threads=1
@@ -43,13 +63,21 @@ let delta_top = S_3_3*S_4_4 - S_3_4*S_4_3
 let cross_real_top = real(S_4_4) - (real(delta_top)*real(S_3_3) + imag(delta_top)*imag(S_3_3))
 let cross_imag_top = imag(S_4_4) - (imag(delta_top)*real(S_3_3) - real(delta_top)*imag(S_3_3))
 let mu_top = real((1 - mag(S_3_3)^2) / (sqrt(cross_real_top^2 + cross_imag_top^2) + mag(S_3_4*S_4_3)))
+let delta_middle = S_5_5*S_6_6 - S_5_6*S_6_5
+let cross_real_middle = real(S_6_6) - (real(delta_middle)*real(S_5_5) + imag(delta_middle)*imag(S_5_5))
+let cross_imag_middle = imag(S_6_6) - (imag(delta_middle)*real(S_5_5) - real(delta_middle)*imag(S_5_5))
+let mu_middle = real((1 - mag(S_5_5)^2) / (sqrt(cross_real_middle^2 + cross_imag_middle^2) + mag(S_5_6*S_6_5)))
 
 * LEAST MU AND THE CARRIER POINT
 let mu_low_least = vecmin(mu_low)
 let mu_top_least = vecmin(mu_top)
+let mu_middle_least = vecmin(mu_middle)
 let mu_least = mu_low_least
 if mu_top_least < mu_least
   let mu_least = mu_top_least
+end
+if mu_middle_least < mu_least
+  let mu_least = mu_middle_least
 end
 let hertz = real(frequency)
 let index = 0
@@ -60,6 +88,9 @@ while index < length(hertz)
     let least_index = index
   end
   if mu_top[index] <= mu_least
+    let least_index = index
+  end
+  if mu_middle[index] <= mu_least
     let least_index = index
   end
   if abs(hertz[index] - 140e9) < abs(hertz[carrier_index] - 140e9)
@@ -89,6 +120,7 @@ let resistance_shift = resistance_low - resistance_top
 echo "mu_min = $&mu_least"
 echo "mu_min_frequency_ghz = $&mu_frequency"
 echo "mu_min_code0 = $&mu_low_least"
+echo "mu_min_code16 = $&mu_middle_least"
 echo "mu_min_code31 = $&mu_top_least"
 echo "sp_carrier_ghz = $&carrier_ghz"
 echo "sp_gain_db = $&gain_top"

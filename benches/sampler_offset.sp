@@ -1,8 +1,11 @@
-Loira sampler and comparator offset in the trim and level modes
-.param v00=0.75 span=0.16 trimstep=2m levelstep=3m levelguess=77m steps=12
-* trim staircase from t0, four cycles a step, level staircase from t1, three a step;
-* each step tracks all its levels again and strobes once, as the start-up logic does
-.param t0=3n t1={t0 + 4n*steps + 2n}
+Loira sampler and comparator offset in the trim and level modes, and the level trip point
+* vdet code 00 level and code 11 span; each mode runs a binary search of its own
+* level, one trial a step as the start-up logic runs it
+.param v00=0.75 span=0.16 levelmid=77m
+.param trimfirst=8m levelfirst=8m trials=8
+* the trim trials take four cycles (00, 11, 01, compare) from t0, the level trials
+* three (00, 10, compare) from t1
+.param t0=3n t1={t0 + 4n*trials} tend={t1 + 3n*trials + 1n}
 
 * BLOCKS
 xbias core_out det_out dac_out level_out vspan vcc15 0 loira_bias
@@ -19,28 +22,47 @@ xload_level level_out level_out 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36
 xload_det det_out det_out det_emitter 0 npn13G2 Nx=1
 xr_det det_emitter 0 0 rppd w=1u l=3.6u
 
+* SEARCH
+* each trial's decision, held by the SR latch, moves the searched level in the next
+* trial's 00 cycle by a step that halves every trial; q high lowers it
+cxtrim xtrim 0 1p
+rxtrim xtrim 0 1t
+bxtrim 0 xtrim i={time >= t0 + 4n && time < t1 && time - t0 - 4n*floor((time - t0)/4n) < 1n
++ ? (v(q) > vdd/2 ? -1 : 1) * trimfirst * pow(0.5, floor((time - t0)/4n) - 1) * 1p/1n : 0}
+cxlevel xlevel 0 1p
+rxlevel xlevel 0 1t
+bxlevel 0 xlevel i={time >= t1 + 3n && time < tend && time - t1 - 3n*floor((time - t1)/3n) < 1n
++ ? (v(q) > vdd/2 ? -1 : 1) * levelfirst * pow(0.5, floor((time - t1)/3n) - 1) * 1p/1n : 0}
+
 * VDET
-* the detector's 270 ohm output; V00, V11 and a V01 step in each trim step, V00 and
-* a V10 step in each level step
-.param trimsteptime={4n} levelsteptime={3n}
+* the detector's 270 ohm output; each code reaches vdet 0.15 ns after the clock edge,
+* the latency of the drivers, core, amplifier and detector
+.param lat=0.15n
 bvdet vdetemf 0 v={v00
-+ + (time >= t0 && time < t1 - 2n && time - t0 - 4n*floor((time - t0)/4n) >= 1n && time - t0 - 4n*floor((time - t0)/4n) < 2n ? span : 0)
-+ + (time >= t0 && time < t1 - 2n && time - t0 - 4n*floor((time - t0)/4n) >= 2n ? span/9 + (floor((time - t0)/4n) - steps/2)*trimstep : 0)
-+ + (time >= t1 && time - t1 - 3n*floor((time - t1)/3n) >= 1n ? levelguess + (floor((time - t1)/3n) - steps/2)*levelstep : 0)}
++ + (time >= t0 + lat && time < t1 + lat && time - lat - t0 - 4n*floor((time - lat - t0)/4n) >= 1n && time - lat - t0 - 4n*floor((time - lat - t0)/4n) < 2n ? span : 0)
++ + (time >= t0 + lat && time < t1 + lat && time - lat - t0 - 4n*floor((time - lat - t0)/4n) >= 2n ? span/9 + v(xtrim) : 0)
++ + (time >= t1 + lat && time - lat - t1 - 3n*floor((time - lat - t1)/3n) >= 1n ? levelmid + v(xlevel) : 0)}
 rvdet vdetemf vdet 270
 cvdet vdet 0 5f
 
 * CONTROLS
-* sel high throughout, clamp before each mode, lvl through the level mode; each
-* control reaches its pin through 1 kohm and 20 fF, edges of about 40 ps
-vsel sel 0 {vdd}
+* sel rises at 0.5 ns, so the operating point has every hold capacitor on the
+* buffer; clamp for the first 2 ns, lvl through the level search; cclk also strobes
+* once just before the first trial, so the comparator stores its offset in the first
+* 00 cycle as it does in every later one
+bsel sel_drive 0 v={vdd * (time > 0.5n ? 1 : 0)}
+rsel sel_drive sel 1k
+csel sel 0 20f
 vswp swp 0 0
-bclamp clamp_drive 0 v={vdd * (time < 2n || (time > t1 - 2n && time < t1 - 0.5n) ? 1 : 0)}
-blvl lvl_drive 0 v={vdd * (time > t1 - 2n ? 1 : 0)}
-bs00 s00_drive 0 v={vdd * ((time >= t0 && time < t1 - 2n && time - t0 - 4n*floor((time - t0)/4n) < 1n) || (time >= t1 && time - t1 - 3n*floor((time - t1)/3n) < 1n) ? 1 : 0)}
-bs11 s11_drive 0 v={vdd * ((time >= t0 && time < t1 - 2n && time - t0 - 4n*floor((time - t0)/4n) >= 1n && time - t0 - 4n*floor((time - t0)/4n) < 2n) || (time >= t1 && time - t1 - 3n*floor((time - t1)/3n) >= 1n && time - t1 - 3n*floor((time - t1)/3n) < 2n) ? 1 : 0)}
-bs01 s01_drive 0 v={vdd * (time >= t0 && time < t1 - 2n && time - t0 - 4n*floor((time - t0)/4n) >= 2n && time - t0 - 4n*floor((time - t0)/4n) < 3n ? 1 : 0)}
-bcclk cclk_drive 0 v={vdd * ((time >= t0 && time < t1 - 2n && time - t0 - 4n*floor((time - t0)/4n) >= 3n) || (time >= t1 && time - t1 - 3n*floor((time - t1)/3n) >= 2n) ? 1 : 0)}
+bclamp clamp_drive 0 v={vdd * (time < 2n ? 1 : 0)}
+blvl lvl_drive 0 v={vdd * (time > t1 ? 1 : 0)}
+bs00 s00_drive 0 v={vdd * ((time >= t0 && time < t1 && time - t0 - 4n*floor((time - t0)/4n) < 1n)
++ || (time >= t1 && time - t1 - 3n*floor((time - t1)/3n) < 1n) ? 1 : 0)}
+bs11 s11_drive 0 v={vdd * ((time >= t0 && time < t1 && time - t0 - 4n*floor((time - t0)/4n) >= 1n && time - t0 - 4n*floor((time - t0)/4n) < 2n)
++ || (time >= t1 && time - t1 - 3n*floor((time - t1)/3n) >= 1n && time - t1 - 3n*floor((time - t1)/3n) < 2n) ? 1 : 0)}
+bs01 s01_drive 0 v={vdd * (time >= t0 && time < t1 && time - t0 - 4n*floor((time - t0)/4n) >= 2n && time - t0 - 4n*floor((time - t0)/4n) < 3n ? 1 : 0)}
+bcclk cclk_drive 0 v={vdd * ((time >= 2n && time < 3n) || (time >= t0 && time < t1 && time - t0 - 4n*floor((time - t0)/4n) >= 3n)
++ || (time >= t1 && time < tend - 1n && time - t1 - 3n*floor((time - t1)/3n) >= 2n) ? 1 : 0)}
 rclamp clamp_drive clamp 1k
 cclamp clamp 0 20f
 rlvl lvl_drive lvl 1k
@@ -54,70 +76,49 @@ cs01 s01 0 20f
 rcclk cclk_drive cclk 1k
 ccclk cclk 0 20f
 
+.ic v(xtrim)=0 v(xlevel)=0
+
+* START
+* a starting guess in the running state for the bias reference, and a defined state
+* for the comparator's SR latch
+.nodeset v(xbias.mirror_gate)={vcc15 - 0.95} v(xbias.core_base)=0.8 v(xbias.startup_sense)={vcc15}
+.ic v(q)=0 v(xcmp.qb)={vdd}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(q) v(cmpp) v(cmpn) v(vspan)
-tran 10p 90n
-let n = 12
+save v(q) v(cmpp) v(cmpn) v(vspan) v(xtrim) v(xlevel)
+tran 10p 62n
 let t0 = 3e-9
-let t1 = t0 + 4e-9*n + 2e-9
-let trimstep = 2e-3
-let levelstep = 3e-3
+let trials = 8
+let t1 = t0 + 4e-9*trials
+let tend = t1 + 3e-9*trials + 1e-9
 
-* STAIRCASES
-* q is read late in each strobe cycle
-let k = 0
-let trim_flip = -1
-let level_flip = -1
-while k < n
-  let ts = t0 + 4e-9*k + 3.9e-9
-  meas tran qtrim find v(q) at=$&ts
-  if qtrim > 0.6
-    if trim_flip < 0
-      let trim_flip = k
-    end
-  end
-  let ts = t1 + 3e-9*k + 2.9e-9
-  meas tran qlevel find v(q) at=$&ts
-  if qlevel > 0.6
-    if level_flip < 0
-      let level_flip = k
-    end
-  end
-  let k = k + 1
-end
-if trim_flip < 1
-  echo "trim staircase found no crossing"
-  let trim_offset_mv = 1e3
-else
-  let trim_offset_mv = (trim_flip - 0.5 - n/2)*trimstep*1e3
-end
-if level_flip < 1
-  echo "level staircase found no crossing"
-  let level_trip_mv = 1e3
-else
-  let level_trip_mv = 77 + (level_flip - 0.5 - n/2)*levelstep*1e3
-end
+* RESULTS
+* the search ends within 1/64 of its first step of the level at which q flips
+meas tran xtrim_end find v(xtrim) at=$&t1
+meas tran xlevel_end find v(xlevel) at=$&tend
+let trim_offset_mv = xtrim_end*1e3
+let trip_span_mv = 77 + xlevel_end*1e3
 
 * SPAN LIFT
-* held-domain gain over the level staircase, and the threshold's rise as the plate
-* lifts, both read just before the strobe
-let ta = t1 + 1.95e-9
-let tb = t1 + 3e-9*(n - 1) + 1.95e-9
+* C01 holds V00 in the 00 cycle and V10 in the 10 cycle, which gives the held-domain
+* gain; the threshold's rise as the plate lifts gives the lift, both read just before
+* the last level strobe
+let ta = t1 + 3e-9*(trials - 1) + 0.95e-9
+let tb = t1 + 3e-9*(trials - 1) + 1.95e-9
 meas tran inpa find v(cmpp) at=$&ta
 meas tran inpb find v(cmpp) at=$&tb
-let gain = (inpb - inpa)/((n - 1)*levelstep)
-let tc = t1 + 0.95e-9
-meas tran innbefore find v(cmpn) at=$&tc
-meas tran innafter find v(cmpn) at=$&ta
-meas tran vspan_v find v(vspan) at=$&ta
+meas tran innbefore find v(cmpn) at=$&ta
+meas tran innafter find v(cmpn) at=$&tb
+meas tran vspan_v find v(vspan) at=$&tb
+meas tran xlevel_last find v(xlevel) at=$&tb
+let gain = (inpb - inpa)/(77e-3 + xlevel_last)
 let lift_mv = (innafter - innbefore)/gain*1e3
-let level_offset_mv = level_trip_mv - lift_mv
+let level_offset_mv = trip_span_mv - lift_mv
 let vspan_mv = vspan_v*1e3
 echo trim_offset_mv = $&trim_offset_mv
 echo level_offset_mv = $&level_offset_mv
-echo level_trip_mv = $&level_trip_mv
+echo trip_span_mv = $&trip_span_mv
 echo lift_mv = $&lift_mv
 echo follower_gain = $&gain
 echo vspan_mv = $&vspan_mv

@@ -9,16 +9,16 @@ xrtermn inn vdd gnd rsil w=2u l=12.9u
 * two pairs share the 250 ohm loads and sel picks the tail that runs, so the
 * output pair sees one source in mission mode and in calibration; the data pair
 * lifts the 300 mV single-ended input to a 500 mV swing, 20 um carries 1 mA a side
-xmprep prem inp tailinput gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
-xmpren prep inn tailinput gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
+xmprep prem inp tailinput gnd sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xmpren prep inn tailinput gnd sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 * the forced pair sees full CMOS levels and steers completely
 xmfrcp prem frcp tailforce gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 xmfrcn prep frcn tailforce gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 xrprep vdd prep gnd rppd w=2u l=1.67u
 xrpren vdd prem gnd rppd w=2u l=1.67u
 * 2 mA each, eight times the bias diode
-xmtailinput tailinput gateinput gnd gnd sg13_lv_nmos w=64u l=0.26u ng=8 ad=12.2p as=14.6p pd=67u ps=83.6u
-xmtailforce tailforce gateforce gnd gnd sg13_lv_nmos w=64u l=0.26u ng=8 ad=12.2p as=14.6p pd=67u ps=83.6u
+xmtailinput tailinput gateinput gnd gnd sg13_lv_nmos w=64u l=0.26u ng=2 ad=12.16p as=21.76p pd=64.76u ps=129.4u
+xmtailforce tailforce gateforce gnd gnd sg13_lv_nmos w=64u l=0.26u ng=2 ad=12.16p as=21.76p pd=64.76u ps=129.4u
 
 * FORCED BIT
 xmfrcinvp frcn frc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -30,10 +30,11 @@ xmfrcbufn frcp frcn gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=
 * the hub carries the replica, so an output whose pull-down is off sits at the
 * unit's Vbe plus degeneration and the core unit copies the replica current
 * four 50/0.5 um units carry the 1 mA mid-code DAC current, which keeps the
-* lvl node fast enough for a new trim code to settle within a clock cycle
-xmlvl lvl lvl vcc15 vcc15 sg13_hv_pmos w=200u l=0.5u ng=20 ad=38p as=41p pd=208u ps=228u
+* lvl node fast enough for a new trim code to settle within a clock cycle;
+* the mirror fingers are 25 to 34 um tall, within reach of the well ties above and below
+xmlvl lvl lvl vcc15 vcc15 sg13_hv_pmos w=200u l=0.5u ng=6 ad=38p as=48p pd=202.3u ps=269.5u
 * 17 units into the hub, 4.25 mA at mid code
-xmhub hub lvl vcc15 vcc15 sg13_hv_pmos w=850u l=0.5u ng=85 ad=163p as=163p pd=893u ps=893u
+xmhub hub lvl vcc15 vcc15 sg13_hv_pmos w=850u l=0.5u ng=25 ad=166.6p as=166.6p pd=893.8u ps=893.8u
 * replica of one core switch with its 50 ohm degeneration; takes 1.75 mA
 xqreplica hub hub replicae gnd npn13G2 Nx=1
 xrreplica replicae gnd gnd rppd w=4u l=0.5u
@@ -53,12 +54,12 @@ xrloadn hub outb gnd rppd w=2u l=1.75u
 * level; 10 um keeps the drain load on the core's switch bases small
 xmoutp outb prep tailout gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 xmoutn out prem tailout gnd sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
-xmtailout tailout bias gnd gnd sg13_lv_nmos w=80u l=0.26u ng=8 ad=15.2p as=18.2p pd=83u ps=104u
+xmtailout tailout bias gnd gnd sg13_lv_nmos w=80u l=0.26u ng=2 ad=15.2p as=27.2p pd=80.76u ps=161.4u
 
 * TAIL BIAS
 * one hub unit into a diode a tenth of the output tail, so the swing follows
 * the trimmed current
-xmbiasfeed bias lvl vcc15 vcc15 sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
+xmbiasfeed bias lvl vcc15 vcc15 sg13_hv_pmos w=50u l=0.5u ng=2 ad=9.5p as=17p pd=50.76u ps=101.4u
 xmbias bias bias gnd gnd sg13_lv_nmos w=8u l=0.26u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 xcbias bias gnd cap_cmim w=10u l=10u
 

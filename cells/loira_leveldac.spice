@@ -1,41 +1,56 @@
 .subckt loira_leveldac l4 l3 l2 l1 l0 iref vlevel vcc15 gnd
 
 * LEVEL SHIFT
-* The bits come from the 1.2 V logic. Two sg13_hv inverters on vcc15 give each bit
-* and its complement at full swing, so the steering pairs switch fully at every corner.
-xminvertn0 low0 l0 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong, a 1.14 V high must win
-xminvertp0 low0 l0 vcc15 vcc15 sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, barely on with a 1.14 V gate
-xmbuffern0 high0 low0 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbufferp0 high0 low0 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminvertn1 low1 l1 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminvertp1 low1 l1 vcc15 vcc15 sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbuffern1 high1 low1 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbufferp1 high1 low1 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminvertn2 low2 l2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminvertp2 low2 l2 vcc15 vcc15 sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbuffern2 high2 low2 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbufferp2 high2 low2 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminvertn3 low3 l3 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminvertp3 low3 l3 vcc15 vcc15 sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbuffern3 high3 low3 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbufferp3 high3 low3 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminvertn4 low4 l4 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xminvertp4 low4 l4 vcc15 vcc15 sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbuffern4 high4 low4 gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbufferp4 high4 low4 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The bits come from the 1.2 V logic. An sg13_hv inverter with a narrow pull-up shifts
+* each bit to vcc15, and two strong inverters drive the steering gates, so every bit
+* settles in tens of picoseconds.
+xminvertn0 shifted0 l0 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strong, a 1.14 V high must win
+xminvertp0 shifted0 l0 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the nmos, off with a 1.14 V gate since vcc15 - 1.14 V is below its threshold
+xmhighn0 high0 shifted0 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the steering gates
+xmhighp0 high0 shifted0 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmlown0 low0 high0 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlowp0 low0 high0 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminvertn1 shifted1 l1 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminvertp1 shifted1 l1 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhighn1 high1 shifted1 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhighp1 high1 shifted1 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmlown1 low1 high1 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlowp1 low1 high1 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminvertn2 shifted2 l2 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminvertp2 shifted2 l2 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhighn2 high2 shifted2 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhighp2 high2 shifted2 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmlown2 low2 high2 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlowp2 low2 high2 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminvertn3 shifted3 l3 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminvertp3 shifted3 l3 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhighn3 high3 shifted3 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhighp3 high3 shifted3 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmlown3 low3 high3 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlowp3 low3 high3 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminvertn4 shifted4 l4 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminvertp4 shifted4 l4 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhighn4 high4 shifted4 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhighp4 high4 shifted4 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmlown4 low4 high4 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmlowp4 low4 high4 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * REFERENCE MIRRORS
-* One unit is 3.125 uA, a sixteenth of iref. sg13_hv at L = 2 um keeps each copy
-* within 0.5% over the drain voltages it sees.
+* One unit is 3.125 uA, a sixteenth of iref. sg13_hv at L = 2 um sets the step
+* current; the sg13_lv copies feed vlevel, where only 0.25 V of headroom is left.
 xmreference iref iref gnd gnd sg13_hv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; 16 units, takes iref
 xmbiasfeed pbias iref gnd gnd sg13_hv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; 16 units into the pmos reference
 xmpbias pbias pbias vcc15 vcc15 sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 16 units
+xmsourcefeed sourcebias iref gnd gnd sg13_hv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; 16 units into the output source reference
+xmsourcebias sourcebias sourcebias vcc15 vcc15 sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 16 units
+xmsinkfeed sinkbias pbias vcc15 vcc15 sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 16 units into the output sink reference
+xmsinkbias sinkbias sinkbias gnd gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 16 units
 
 * EXPONENTIAL STEP
 * Each bit steers its tail from step_top when high and from step_bottom when low, so
-* the step resistor carries 31 - code units and the step diode a fixed 10 units.
-xmpsum step_top pbias vcc15 vcc15 sg13_hv_pmos w=124u l=2u ng=16 as=25.885p ad=23.56p ps=146.18u pd=130.08u ; 31 units, the five tails together
-xmpa step_bottom pbias vcc15 vcc15 sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 10 units into the step diode
+* the step resistor carries 31 - code units and the step diode a fixed 12 units.
+xmpsum step_top pbias vcc15 vcc15 sg13_hv_pmos w=124u l=2u ng=16 as=25.89p ad=23.56p ps=146.2u pd=130.1u ; 31 units, the five tails together
+xmpa step_bottom pbias vcc15 vcc15 sg13_hv_pmos w=48u l=2u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u ; 12 units into the step diode
 xmtail0 tail0 iref gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 unit
 xmtail1 tail1 iref gnd gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 units
 xmtail2 tail2 iref gnd gnd sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 4 units
@@ -51,16 +66,38 @@ xmsteerhigh3 step_top high3 tail3 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad
 xmsteerlow3 step_bottom low3 tail3 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsteerhigh4 step_top high4 tail4 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsteerlow4 step_bottom low4 tail4 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrstep step_top step_bottom gnd rppd w=2u l=6.6u ; 888 ohm, 2.8 mV a code, a ratio of 1.113
-xqstep step_bottom step_bottom gnd gnd npn13G2 Nx=4 ; 31 uA diode
-xqgrow grow step_top gnd gnd npn13G2 Nx=4 ; 31 uA at code 31 to 0.86 mA at code 0
-xmgrowdiode grow grow vcc15 vcc15 sg13_lv_pmos w=120u l=0.26u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u ; 0.26 um, a copy error under 5% at 0.8 V less drain voltage
+xrstep step_top step_bottom gnd rppd w=2u l=7.2u ; 965 ohm, 3.0 mV a code
+xqstep step_bottom step_bottom gnd gnd npn13G2 Nx=8 ; 37.5 uA diode
+xqgrow grow step_top gnd gnd npn13G2 Nx=8 ; 37.5 uA at code 31 to 1 mA at code 0
+xmgrowdiode grow grow vcc15 vcc15 sg13_lv_pmos w=120u l=0.26u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u ; 0.26 um keeps the copy within 5% over 0.8 V of drain voltage
 xmgrowout vlevel grow vcc15 vcc15 sg13_lv_pmos w=120u l=0.26u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u ; feeds vlevel
+
+* LINEAR STEP
+* A fixed 256 units into vlevel, less nine units for each code step, so vlevel
+* receives 9 (28.4 - code) units. The sinks steer to vcc15 when their bit is low.
+xmlinearsource vlevel sourcebias vcc15 vcc15 sg13_lv_pmos w=256u l=0.5u ng=51 as=49.39p ad=49.39p ps=280.7u pd=280.7u ; 256 units
+xmsink0 sink0 sinkbias gnd gnd sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u ; 9 units
+xmsink1 sink1 sinkbias gnd gnd sg13_lv_nmos w=9u l=0.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u ; 18 units
+xmsink2 sink2 sinkbias gnd gnd sg13_lv_nmos w=18u l=0.5u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u ; 36 units
+xmsink3 sink3 sinkbias gnd gnd sg13_lv_nmos w=36u l=0.5u ng=8 as=8.19p ad=6.84p ps=48.64u pd=39.04u ; 72 units
+xmsink4 sink4 sinkbias gnd gnd sg13_lv_nmos w=72u l=0.5u ng=16 as=15.03p ad=13.68p ps=87.68u pd=78.08u ; 144 units
+xmsinkon0 vlevel high0 sink0 gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on when the bit is high
+xmsinkoff0 vcc15 low0 sink0 gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on when the bit is low
+xmsinkon1 vlevel high1 sink1 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsinkoff1 vcc15 low1 sink1 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsinkon2 vlevel high2 sink2 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsinkoff2 vcc15 low2 sink2 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsinkon3 vlevel high3 sink3 gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmsinkoff3 vcc15 low3 sink3 gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmsinkon4 vlevel high4 sink4 gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmsinkoff4 vcc15 low4 sink4 gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * OUTPUT
 * vlevel is the Vgs of a replica of the shunts plus the drop across a resistor. The
-* replica puts code 31 at the shunts' threshold at every corner, and the resistor
-* gives the growing steps that the shunts need as they reach strong inversion.
-xroutput vlevel replica gnd rppd w=1u l=1.05u ; 340 ohm
-xmreplica replica replica gnd gnd sg13_lv_nmos w=5.6u l=0.13u ng=2 as=1.904p ad=1.064p ps=12.56u pd=6.36u ; same length as the shunts
+* replica starts code 31 at 0.33 V, below the shunts' threshold, at every corner. The
+* linear part gives the large first steps and the even middle ones through the
+* replica's weak inversion, the exponential part the growing steps that the shunts
+* need once they reach strong inversion.
+xroutput vlevel replica gnd rppd w=2u l=1.3u ; 205 ohm
+xmreplica replica replica gnd gnd sg13_lv_nmos w=124u l=0.13u ng=62 as=24.16p ad=23.56p ps=152.2u pd=147.6u ; same length and about the width of the shunts
 .ends loira_leveldac

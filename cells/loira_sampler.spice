@@ -65,16 +65,27 @@ xmi11an s11n s11 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1
 xmi11ao s11n seln gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmi11bp s11d s11n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmi11bn s11d s11n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* in level mode C01 tracks beside C11, so the held V10 sits on 10C against the
-* 8C of V00 and the two comparator inputs carry nearly the same capacitance
-xmi01ap s01x s01 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmi01aq s01y seln s01x vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmi01ar s01n leveltrack s01y vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmi01an s01n s01 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmi01ao s01n seln gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmi01as s01n leveltrack gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmi01bp s01d s01n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmi01bn s01d s01n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* C01 tracks whenever it does not hold: beside C00 in every 00 cycle, so both
+* comparator inputs start a trial equal while the comparator stores its offset, and
+* through the compare cycle, so the decision sees it live; it holds through the trim
+* passes' 11 cycles, and in level mode it tracks beside C11
+* holdb = nand(s11, lvln, sel), low while C01 holds
+xmi01ap holdb s11 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmi01aq holdb lvln vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmi01ar holdb sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmi01an holdb s11 s01x gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmi01ao s01x lvln s01y gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmi01as s01y sel gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* the switch opens at once but closes about 0.25 ns late, after the buffer has left
+* the 11 level: s01d = and(holdb, holdb delayed)
+xrhold holdb holddelayed gnd rppd w=0.5u l=12u                ; 6.5 kohm into 37 fF
+xchold holddelayed gnd cap_cmim w=5u l=5u
+xmi01bp s01n holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi01bq s01n holddelayed vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi01bn s01n holdb s01z gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi01bo s01z holddelayed gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi01cp s01d s01n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmi01cn s01d s01n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * share = NOR(s00, s11, s00d, s11d, lvl), five series pmos and five parallel nmos;
 * level mode never shares
 xmnorp1 norx1 s00 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -89,13 +100,6 @@ xmnorn3 share s00d gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd
 xmnorn4 share s11d gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmswpinvp swpn swp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmswpinvn swpn swp gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* leveltrack = lvl and s11
-xmltrkp1 leveltrackn lvl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmltrkp2 leveltrackn s11 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmltrkn1 leveltrackn lvl ltrkx gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmltrkn2 ltrkx s11 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmltrkip leveltrack leveltrackn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmltrkin leveltrack leveltrackn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * plateon = NOR(lvln, s00, s00d): the plate of C00 moves to vspan only in level mode
 * and only after its track switch has opened, as the share switch does
 xmlvlinvp lvln lvl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -115,8 +119,9 @@ xmplateinvn plateoff plateon gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=
 xs00 buffer s00d threshold gnd sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
 xs11 buffer s11d level11 gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xs01 buffer s01d level01 gnd sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.4u
-* minimum share switch, it only has to settle 89 fF of series capacitance
-xsshare level11 share threshold gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* the share switch settles 89 fF of series capacitance in about 0.1 ns, so the
+* threshold rises about as fast as C01 tracks V01 and the comparator sees no spike
+xsshare level11 share threshold gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * HOLD CAPACITORS
 * 8C less about 60 fF of comparator input, which tracks with the 00 level; its

@@ -280,9 +280,16 @@ def mos_part(name, cell, kind):
     tap(shapes, body_x - 0.35, right + 0.3, tie_y, well)
     shapes.via(1, body_x, tie_y)
     shapes.pin("b", body_x, tie_y)
+    top = finger_top + 1.6
+    if well and finger_top > 18.0:
+        # a second tie above the gates keeps every point of a tall finger within the
+        # 20 um that the latch-up rule allows
+        top_tie = finger_top + 2.6
+        tap(shapes, body_x - 0.35, right + 0.3, top_tie, well)
+        top = top_tie + 1.0
     if well:
         # 0.62 around a tie is what a thick-oxide well needs
-        outline = (body_x - 1.05, tie_y - 1.0, drain_x + 0.6, finger_top + 1.6)
+        outline = (body_x - 1.05, tie_y - 1.0, drain_x + 0.6, top)
         shapes.rect(NWELL, *outline)
         if kind == "pmosHV":
             shapes.rect(THICKOX, *outline)
