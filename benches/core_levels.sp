@@ -40,6 +40,10 @@ rload rfout 0 50
 * BIAS REFERENCE START
 .nodeset v(xbias.mirror_gate)={vcc15 - 0.95} v(xbias.core_base)=0.8 v(xbias.startup_sense)={vcc15}
 
+* trapezoidal integration keeps the carrier's amplitude at a 0.3 ps step; KLU takes
+* a third off the run time of this many devices
+.options method=trap klu
+
 .control
 set num_threads=1
 * the core node settles within 0.1% of its level by 80 ps, so 160 ps leaves ten
@@ -63,7 +67,7 @@ foreach code 00 01 10 11
     alterparam b0 = 1
   end
   reset
-  tran 0.15p 160p 0 0.15p
+  tran 0.3p 160p 0 0.3p
   wrdata core{$code}.txt v(core) v(lop) v(lon)
   destroy all
 end

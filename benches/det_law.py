@@ -32,15 +32,15 @@ vd0p d0pemf 0 {1.2 + 0.3 * (2 * bits - 1)}
 rd0p d0pemf d0p 50
 vd0n d0nemf 0 {1.2 - 0.3 * (2 * bits - 1)}
 rd0n d0nemf d0n 50
-.options method=gear reltol=1e-4
+* the fixture's trapezoidal integration holds the carrier's amplitude at 0.3 ps
 .control
 set num_threads=1
 save v(rfout)
-tran 0.15p 400p 0 0.15p
+tran 0.3p 300p 0 0.3p
 wrdata rfout00.dat v(rfout)
 alterparam bits = 1
 reset
-tran 0.15p 400p 0 0.15p
+tran 0.3p 300p 0 0.3p
 wrdata rfout11.dat v(rfout)
 .endc
 """

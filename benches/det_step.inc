@@ -1,6 +1,6 @@
 * DATA
-* both bits rise together at 400 ps, 20-80% in 20 ps
-vbit bit 0 pwl(0 0 383.3p 0 416.7p 1)
+* both bits rise together at 250 ps, 20-80% in 20 ps
+vbit bit 0 pwl(0 0 233.3p 0 266.7p 1)
 ed1p d1pemf 0 value={1.2 + 0.3 * (2 * v(bit) - 1)}
 rd1p d1pemf d1p 50
 ed1n d1nemf 0 value={1.2 - 0.3 * (2 * v(bit) - 1)}
@@ -13,7 +13,7 @@ rd0n d0nemf d0n 50
 .control
 set num_threads=1
 save v(vdet) v(xtop.xbias.core_emitter)
-tran 0.15p 1.2n 0 0.15p
+tran 0.3p 900p 0 0.3p
 wrdata vdet.txt v(vdet)
 wrdata bias.txt v(xtop.xbias.core_emitter)
 .endc

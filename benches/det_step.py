@@ -10,7 +10,7 @@ import link  # noqa: E402
 import measure  # noqa: E402
 import top  # noqa: E402
 
-STEP_AT = 400e-12
+STEP_AT = 250e-12
 SETTLED_CYCLES = 20
 
 

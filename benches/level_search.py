@@ -6,18 +6,23 @@ import top
 CARRIER = 140e9
 TOP_CODE = 2 ** top.BITS - 1
 
-# one decision: code 00 from the start and code 10 from the end of the first phase;
-# the forced bit reaches vdet about 250 ps after its edge at tt, so the second phase
-# is the longer, and both end within 0.3 mV of their settled levels
-TRACK00_END = 150e-12
-TRACK10_END = 550e-12
-AVERAGE_CYCLES = 10
+# Each level is a static code run from the operating point, with the carrier from
+# t = 0. vdet reaches its level within about 150 ps at tt; from three windows of five
+# cycles at the end we estimate what is left, and a run whose remainder exceeds
+# SETTLED of the step, or of vspan, runs again for LONGER times as long, then fails.
+# 5% of the span is 0.2 dB, under a third of a level step. At slow_hot the
+# amplifier's base feeds take about 100 ps to follow the carrier's rectified current.
+STOP = 250e-12
+LONGER = 3
+WINDOW_CYCLES = 5
+SETTLED = 0.05
 SPAN_NODE = "xtop.vspan"
 
 
-def decision_deck(header, netlist, level):
+def level_deck(header, netlist, level, force, stop):
+    """loira_top with its codes forced as the logic forces them: code 00, or code 10 when force is set."""
     ps = 1e12
-    return f"""* level decision at code {level}
+    return f"""* detected level at level code {level}, code {'10' if force else '00'}
 {top.includes(header, netlist)}
 {top.bit_params("lbit", level)}
 
@@ -41,20 +46,17 @@ vd0n d0nemf 0 1.5
 rd0n d0nemf d0n 50
 
 * LOGIC
-* codes forced as the logic forces them, code 10 from the end of the first phase;
-* the sampler and the comparator stay idle
-vsel selemf 0 {{vdd}}
-rsel selemf sel 50
-vfrc1 frc1emf 0 pwl(0 0 {TRACK00_END * ps:.1f}p 0 {TRACK00_END * ps + 30:.1f}p {{vdd}})
-rfrc1 frc1emf frc1 50
+* the code forced through sel; the sampler and the comparator stay idle
+vsel sel 0 {{vdd}}
+vfrc1 frc1 0 {'{vdd}' if force else '0'}
+vfrc0 frc0 0 0
 vclamp clamp 0 0
 vs00 s00 0 0
 vs11 s11 0 0
-vlvl lvl 0 0
-vcclk cclk 0 0
-vfrc0 frc0 0 0
 vs01 s01 0 0
 vswp swp 0 0
+vlvl lvl 0 0
+vcclk cclk 0 0
 
 * CODES
 vl4 l4 0 {{vdd * lbit4}}
@@ -72,56 +74,74 @@ rload rfout 0 50
 {top.TOP_LINE}
 .nodeset v(xtop.xbias.mirror_gate)={{vcc15 - 0.95}} v(xtop.xbias.core_base)=0.8 v(xtop.xbias.startup_sense)={{vcc15}}
 
-.options method=gear reltol=1e-3
+* trapezoidal integration keeps the carrier's amplitude, where gear damped it enough
+* at 0.3 ps to lower vdet's step by 15%; KLU takes a third off the run time
+.options method=trap reltol=1e-3 klu
 .control
 set num_threads=1
 save v(vdet) v({SPAN_NODE}) v({top.BIAS_NODE})
-tran 0.3p {TRACK10_END * ps:.0f}p 0 0.3p
-wrdata decision.dat v(vdet) v({SPAN_NODE}) v({top.BIAS_NODE})
+tran 0.3p {stop * ps:.0f}p 0 0.3p
+wrdata level.dat v(vdet) v({SPAN_NODE}) v({top.BIAS_NODE})
 .endc
 .end
 """
 
 
-def decide(header, netlist, folder, level):
-    """Run one decision at a level code; returns (span above vspan, V00, V10, vspan).
+def detected(header, netlist, folder, level, force, reference):
+    """vdet at the end of one static run, and vspan; fails where vdet is still moving.
 
-    The logic's comparator sees the held code-10 level against the held code-00 level
-    plus vspan. Here the decision is taken on vdet itself; the sampler's offset in the
-    level mode, which moves the logic's decision from this one, is sampler_offset's row.
+    reference is the code-00 level, against which the step is taken, or None.
     """
-    work = top.run(pathlib.Path(folder) / f"level{level:02d}", decision_deck(header, netlist, level))
-    t, vdet, vspan, bias = measure.read_wrdata(work / "decision.dat", 3)
-    top.check_bias(bias[-1], work.name)
-    period = AVERAGE_CYCLES / CARRIER
-    v00 = measure.mean_over(t, vdet, TRACK00_END - period, TRACK00_END)
-    v10 = measure.mean_over(t, vdet, TRACK10_END - period, TRACK10_END)
-    return v10 - v00 > vspan[-1], v00, v10, vspan[-1]
+    name = f"level{level:02d}_{'10' if force else '00'}"
+    for stop in (STOP, LONGER * STOP):
+        work = top.run(pathlib.Path(folder) / name, level_deck(header, netlist, level, force, stop))
+        t, vdet, vspan, bias = measure.read_wrdata(work / "level.dat", 3)
+        top.check_bias(bias[-1], name)
+        window = WINDOW_CYCLES / CARRIER
+        end = t[-1]
+        first, middle, last = (measure.mean_over(t, vdet, end - k * window, end - (k - 1) * window)
+                               for k in (3, 2, 1))
+        remainder = measure.settling_remainder(first, middle, last)
+        scale = max(vspan[-1], abs(last - reference) if reference is not None else 0.0)
+        if abs(remainder) <= SETTLED * scale:
+            break
+        print(f"# {name}: {1e3 * remainder:.2f} mV left to settle after {1e12 * stop:.0f} ps, running longer")
+    else:
+        raise top.BenchError(f"vdet in {name} has {1e3 * remainder:.2f} mV left to settle at the end, "
+                             f"more than {100 * SETTLED:.0f}% of {1e3 * scale:.1f} mV")
+    print(f"# {name}: vdet {1e3 * last:.2f} mV, {1e3 * remainder:.2f} mV estimated left to settle")
+    return last, vspan[-1]
 
 
 def search(header, netlist, folder):
     """Successive approximation of the level code, MSB first, as the start-up logic runs it.
 
-    A bit stays set while the held code-10 span is still below the span reference.
-    Returns the code, whether it ended at the top, and the code-10 span at that code
-    in volts, from a run at the final code.
+    A bit stays set while the code-10 span is still below vspan. The logic compares
+    held levels through loira_sampler and loira_cmp; here the decision is taken on vdet
+    itself, and the sampler's level-mode offset, the difference between the two, is
+    the sampler_offset bench's row. Returns the code, whether it ended at the top,
+    and the code-10 span at that code in volts.
     """
     code = 0
     spans = {}
+    # the code-00 level, taken once: the leakage it carries is 30 dB below code 11
+    # and moves the span by under 0.1% from one level code to the next
+    v00, _ = detected(header, netlist, folder, 1 << (top.BITS - 1), False, None)
+    print(f"level search: code 00 level {1e3 * v00:.2f} mV")
     for bit in reversed(range(top.BITS)):
         trial = code | (1 << bit)
-        above, v00, v10, vspan = decide(header, netlist, folder, trial)
-        spans[trial] = (v10 - v00, above)
+        v10, vspan = detected(header, netlist, folder, trial, True, v00)
+        above = v10 - v00 > vspan
+        spans[trial] = v10 - v00
         print(f"level search: code {trial:2d} span {1e3 * (v10 - v00):7.2f} mV, "
               f"{'above' if above else 'below'} vspan {1e3 * vspan:.2f} mV")
         if not above:
             code = trial
     if code not in spans:
-        above, v00, v10, vspan = decide(header, netlist, folder, code)
-        spans[code] = (v10 - v00, above)
-        print(f"level search: final code {code:2d} span {1e3 * (v10 - v00):7.2f} mV, "
-              f"{'above' if above else 'below'} vspan {1e3 * vspan:.2f} mV")
-    return code, code == TOP_CODE, spans[code][0]
+        v10, vspan = detected(header, netlist, folder, code, True, v00)
+        spans[code] = v10 - v00
+        print(f"level search: final code {code:2d} span {1e3 * (v10 - v00):7.2f} mV")
+    return code, code == TOP_CODE, spans[code]
 
 
 def report(code, top, span):

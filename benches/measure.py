@@ -71,6 +71,20 @@ def mean_over(t, v, start, end):
 
 # STABILITY
 
+def settling_remainder(first, middle, last):
+    """What is left of an exponential approach, from three equally spaced window means.
+
+    Aitken's estimate: the steps shrink by a constant factor, so the remainder after
+    the last window is the last step times that factor over one less it. Where the
+    steps do not shrink, as with a slow drift or noise, three more last steps stand in.
+    """
+    step, next_step = middle - first, last - middle
+    if step * next_step <= 0 or abs(next_step) >= abs(step):
+        return 3 * next_step
+    factor = next_step / step
+    return next_step * factor / (1 - factor)
+
+
 def mu_factor(s11, s12, s21, s22):
     """Edwards-Sinsky mu at each frequency."""
     s11, s12, s21, s22 = (np.asarray(s, dtype=complex) for s in (s11, s12, s21, s22))

@@ -53,7 +53,7 @@ rload rfout 0 50
 * fell back on a transient that ended in the zero-current state; the nodeset starts
 * Newton in the running state, and 1e-3 is ample for a 5% limit
 .nodeset v(xtop.xbias.mirror_gate)={vcc15 - 0.95} v(xtop.xbias.core_base)=0.8 v(xtop.xbias.startup_sense)={vcc15}
-.options reltol=1e-3
+.options reltol=1e-3 klu
 
 xtop lo d1p d1n d0p d0n sel frc1 frc0 clamp s00 s11 s01 swp lvl cclk l4 l3 l2 l1 l0 t4 t3 t2 t1 t0 q rfout vdet
 + vcc25 vcc15 vdd 0 loira_top

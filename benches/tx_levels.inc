@@ -41,7 +41,7 @@ foreach code 00 01 10 11
 end
 
 * CARRIER RUNS
-* 400 ps settles the matching networks; the post step takes the last 20 cycles
+* 300 ps settles the matching networks; the post step takes the last 20 cycles
 save v(rfout) v(vdet)
 foreach code 00 01 10 11
   if $code = 00
@@ -61,7 +61,7 @@ foreach code 00 01 10 11
     alterparam b0 = 1
   end
   reset
-  tran 0.15p 400p 0 0.15p
+  tran 0.3p 300p 0 0.3p
   wrdata rfout{$code}.txt v(rfout) v(vdet)
   destroy all
 end

@@ -21,10 +21,12 @@ xmtailinput tailinput gateinput gnd gnd sg13_lv_nmos w=64u l=0.26u ng=2 ad=12.16
 xmtailforce tailforce gateforce gnd gnd sg13_lv_nmos w=64u l=0.26u ng=2 ad=12.16p as=21.76p pd=64.76u ps=129.4u
 
 * FORCED BIT
-xmfrcinvp frcn frc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfrcinvn frcn frc gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmfrcbufp frcp frcn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfrcbufn frcp frcn gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* four times a minimum inverter, since at slow_hot a 2 um nmos took 0.2 ns to pull
+* the force pair's gate and wires down
+xmfrcinvp frcn frc vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xmfrcinvn frcn frc gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmfrcbufp frcp frcn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xmfrcbufn frcp frcn gnd gnd sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * OUTPUT HUB
 * the hub carries the replica, so an output whose pull-down is off sits at the

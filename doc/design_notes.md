@@ -84,6 +84,16 @@ Figures name the bench and corner that gave them; all are from schematics.
 - **The lvl node was too slow for the trim.** A 17:1 hv PMOS mirror from 250 uA put
   4 pF on lvl, a 3.6 ns time constant. The DAC now carries 1 mA at mid code into four
   hv units, so a new code settles within the two cycles the search leaves it.
+- **The forced bit crawled through the drawn driver at slow_hot.** On the extracted
+  core the two inverters that drive the forced pair took 0.2 ns each to pull their
+  gates and wires through a volt (2 um nmos at ss, 105 C and 1.14 V), so code 10 reached
+  vdet about 0.5 ns after its edge and the level search's short runs saw no span. The
+  inverters are now four times wider.
+- **Fewer fingers broke the latch-up rule.** To cut the extracted core's device count
+  (every finger becomes a device, and the whole-circuit runs slowed 2.5 times) we drew
+  the hub, level and bias-feed mirrors with 50 um fingers, and DRC found their far
+  ends more than 20 um from the only well tie (LU.a). Each tall hv PMOS now has a tie
+  above its gates as well as below, with fingers of 25 to 34 um.
 - **The forced pair loaded the outputs.** Two output pairs put 40 fF of drain on each
   switch base and the driver edge took 45 ps. Moving the forced pair into the
   preamplifier cut the edge to 32 ps.
@@ -175,6 +185,21 @@ Figures name the bench and corner that gave them; all are from schematics.
   the level-at-top flag, the logic's one output vector grew to 33 bits, and ngspice's
   Icarus bridge then never left time zero. The pass codes now have a vector of their
   own, so neither passes 32 bits.
+
+## Benches
+
+- **Gear integration damped the carrier.** At a 0.3 ps step, gear lowered the detected
+  code-10 step of the whole transmitter by 15% against 0.15 ps and left a slow creep
+  that looked like self-heating, so the level search and the static runs disagreed by
+  1.5 dB. Trapezoidal integration at 0.3 ps lands within 0.4% of 0.15 ps and settles
+  in 150 ps, so the whole-circuit benches now use it at 0.3 ps, at half the cost.
+- **The level search's short runs saw no span.** Its first form switched from code 00
+  to code 10 within a 500 ps run, and the forced bit reached vdet only after the run
+  had ended (see the forced-bit note above). Each level is now a static run of its
+  own, and a run whose vdet is still moving by more than 5% of the span fails.
+- **A singular matrix on the first Newton try failed the benches.** With KLU the
+  whole-circuit operating point often meets one before gmin stepping completes. The
+  benches now fail on it only where no stepping completes after it.
 
 ## Open
 
