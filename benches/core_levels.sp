@@ -42,7 +42,7 @@ rload rfout 0 50
 
 * trapezoidal integration keeps the carrier's amplitude at a 0.3 ps step; KLU takes
 * a third off the run time of this many devices
-.options method=trap klu
+.options method=trap reltol=1e-3 klu
 
 .control
 set num_threads=1

@@ -17,7 +17,8 @@ CARRIER_HZ = 140e9
 # four levels gave the law error of eight within 0.004 dB at tt, in half the time
 LEVELS = 4
 RAMP_CYCLES = 10
-SETTLE_CYCLES = 60
+# 40 settling cycles moved the law error by 0.04 dB at tt against 60, in 80% of the time
+SETTLE_CYCLES = 40
 AVERAGE_CYCLES = 20
 STEPS_PER_CYCLE = 70
 

@@ -19,10 +19,10 @@ SETTLED = 0.05
 SPAN_NODE = "xtop.vspan"
 
 
-def level_deck(header, netlist, level, force, stop):
-    """loira_top with its codes forced as the logic forces them: code 00, or code 10 when force is set."""
+def level_deck(header, netlist, level, stop):
+    """loira_top with code 10 forced as the logic forces it, the carrier from t = 0."""
     ps = 1e12
-    return f"""* detected level at level code {level}, code {'10' if force else '00'}
+    return f"""* detected code-10 level at level code {level}
 {top.includes(header, netlist)}
 {top.bit_params("lbit", level)}
 
@@ -46,9 +46,9 @@ vd0n d0nemf 0 1.5
 rd0n d0nemf d0n 50
 
 * LOGIC
-* the code forced through sel; the sampler and the comparator stay idle
+* code 10 forced through sel; the sampler and the comparator stay idle
 vsel sel 0 {{vdd}}
-vfrc1 frc1 0 {'{vdd}' if force else '0'}
+vfrc1 frc1 0 {{vdd}}
 vfrc0 frc0 0 0
 vclamp clamp 0 0
 vs00 s00 0 0
@@ -87,14 +87,16 @@ wrdata level.dat v(vdet) v({SPAN_NODE}) v({top.BIAS_NODE})
 """
 
 
-def detected(header, netlist, folder, level, force, reference):
-    """vdet at the end of one static run, and vspan; fails where vdet is still moving.
+def detected(header, netlist, folder, level):
+    """The code-00 and code-10 levels of vdet and vspan from one static run at code 10.
 
-    reference is the code-00 level, against which the step is taken, or None.
+    The code-00 level is vdet at the operating point, before the carrier starts: with
+    the carrier, code 00 sits 0.15 mV above it at tt, since its leakage is 35 dB below
+    code 11. Fails where vdet is still moving at the end.
     """
-    name = f"level{level:02d}_{'10' if force else '00'}"
+    name = f"level{level:02d}"
     for stop in (STOP, LONGER * STOP):
-        work = top.run(pathlib.Path(folder) / name, level_deck(header, netlist, level, force, stop))
+        work = top.run(pathlib.Path(folder) / name, level_deck(header, netlist, level, stop))
         t, vdet, vspan, bias = measure.read_wrdata(work / "level.dat", 3)
         top.check_bias(bias[-1], name)
         window = WINDOW_CYCLES / CARRIER
@@ -102,15 +104,16 @@ def detected(header, netlist, folder, level, force, reference):
         first, middle, last = (measure.mean_over(t, vdet, end - k * window, end - (k - 1) * window)
                                for k in (3, 2, 1))
         remainder = measure.settling_remainder(first, middle, last)
-        scale = max(vspan[-1], abs(last - reference) if reference is not None else 0.0)
+        scale = max(vspan[-1], abs(last - vdet[0]))
         if abs(remainder) <= SETTLED * scale:
             break
         print(f"# {name}: {1e3 * remainder:.2f} mV left to settle after {1e12 * stop:.0f} ps, running longer")
     else:
         raise top.BenchError(f"vdet in {name} has {1e3 * remainder:.2f} mV left to settle at the end, "
                              f"more than {100 * SETTLED:.0f}% of {1e3 * scale:.1f} mV")
-    print(f"# {name}: vdet {1e3 * last:.2f} mV, {1e3 * remainder:.2f} mV estimated left to settle")
-    return last, vspan[-1]
+    print(f"# {name}: vdet {1e3 * vdet[0]:.2f} mV at code 00 and {1e3 * last:.2f} mV at code 10, "
+          f"{1e3 * remainder:.2f} mV estimated left to settle")
+    return vdet[0], last, vspan[-1]
 
 
 def search(header, netlist, folder):
@@ -124,13 +127,9 @@ def search(header, netlist, folder):
     """
     code = 0
     spans = {}
-    # the code-00 level, taken once: the leakage it carries is 30 dB below code 11
-    # and moves the span by under 0.1% from one level code to the next
-    v00, _ = detected(header, netlist, folder, 1 << (top.BITS - 1), False, None)
-    print(f"level search: code 00 level {1e3 * v00:.2f} mV")
     for bit in reversed(range(top.BITS)):
         trial = code | (1 << bit)
-        v10, vspan = detected(header, netlist, folder, trial, True, v00)
+        v00, v10, vspan = detected(header, netlist, folder, trial)
         above = v10 - v00 > vspan
         spans[trial] = v10 - v00
         print(f"level search: code {trial:2d} span {1e3 * (v10 - v00):7.2f} mV, "
@@ -138,7 +137,7 @@ def search(header, netlist, folder):
         if not above:
             code = trial
     if code not in spans:
-        v10, vspan = detected(header, netlist, folder, code, True, v00)
+        v00, v10, vspan = detected(header, netlist, folder, code)
         spans[code] = v10 - v00
         print(f"level search: final code {code:2d} span {1e3 * (v10 - v00):7.2f} mV")
     return code, code == TOP_CODE, spans[code]

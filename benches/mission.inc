@@ -43,10 +43,10 @@ rload rfout 0 50
 * corners fails Newton and gmin stepping and falls back on a slow transient
 .nodeset v(xtop.xbias.mirror_gate)={vcc15 - 0.95} v(xtop.xbias.core_base)=0.8 v(xtop.xbias.startup_sense)={vcc15}
 
-* trapezoidal integration keeps the carrier's amplitude at a 0.3 ps step, within
-* 0.4% of the detected level at 0.15 ps, where gear damped it by 15%; KLU takes a
-* third off the run time of this many devices
-.options method=trap klu
+* trapezoidal integration keeps the carrier's amplitude at a 0.3 ps step, within 3%
+* of the detected code-10 step at 0.15 ps, where gear lost 15%; a reltol of 1e-3
+* moves it by 0.1%, and KLU takes a third off the run time of this many devices
+.options method=trap reltol=1e-3 klu
 
 xtop lo d1p d1n d0p d0n sel frc1 frc0 clamp s00 s11 s01 swp lvl cclk l4 l3 l2 l1 l0 t4 t3 t2 t1 t0 q rfout vdet
 + vcc25 vcc15 vdd 0 loira_top

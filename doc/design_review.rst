@@ -117,29 +117,36 @@ the table keeps the case, its severity, the fix and the test or run that covers 
        already run near peak fT, so the search would stop at the top code.
      - high
      - The drive is built in and the code only lowers the gain. The carrier
-       network gives the units more swing (LO+ from 65 to 135 mV), and stage 1 is
-       neutralized, which raises the top gain.
-     - level_top at every corner; p11 at the top code in the block runs.
+       network gives the units more swing (LO+ from 65 to 135 mV), stage 1 is
+       neutralized, and the level code acts through sg13_lv shunts at the core
+       output and at stage 1's base, which take carrier current ahead of the
+       amplifier while both stages keep their bias.
+     - level_top at every corner in tx_levels, with the code printed beside it;
+       pa_gain level_range_db.
    * - DR12
      - Lowering the output stage's bias compresses code 11.
      - high
-     - The output stage keeps a fixed bias; only stage 1's gain moves.
-     - pa_gain compression at the codes it runs.
+     - The output stage keeps a fixed bias; only the drive into stage 1 moves.
+     - own row level_compression from pa_gain at the codes where the loop lands,
+       at every corner.
    * - DR13
      - A PTAT span reference leaves the slow corners short of eye_step.
      - high
      - vspan is flat over temperature, from a PTAT and a Vbe-derived current in
        one rppd.
-     - level_landing at every corner; link step_min_mv at slow_cold and slow_hot.
+     - level_landing at every corner; link step_min_mv at every corner; bias_block
+       prints vspan_mv.
    * - DR14
      - The trim moves code 11, so a level set on code 11 before the trim lands
        off after it.
      - medium
      - The level pass runs on code 10, the MSB alone, against 4/9 of the wanted
-       00-to-11 span.
-     - calibrate prints the span at the final codes beside the level code.
+       00-to-11 span; the sampler holds V10 on s11 and adds vspan on C00's plate.
+     - calibrate prints the span at the final codes beside the level code; own
+       rows level_offset and level_offset_mc bound the sampler's level-mode offset.
    * - DR15
      - A level DAC linear in current gives steps of several dB at the bottom.
      - medium
-     - The level code sets stage 1 exponentially, a constant gain step a code.
-     - pa_gain prints level_range_db and level_step_max_db.
+     - loira_leveldac drives the shunts' gates with an exponential and a linear
+       part, so the gain moves by a near constant ratio a code.
+     - own rows level_range and level_step from pa_gain at every corner.

@@ -146,6 +146,23 @@ Figures name the bench and corner that gave them; all are from schematics.
 - An Nx = 2 gain pair put enough Miller load on the balun output to slow the rise to
   30 to 38 ps in the block bench; Nx = 1 halves it.
 
+- **The sampler's follower had a gain of 0.63.** Its current sink sat in triode at
+  0.17 V with 4.3 mS, so the held levels came out at 0.63 of vdet while vspan joined
+  after the follower, and the level trip landed at 93 mV of span against a vspan of
+  77 mV (sampler_offset, tt). The follower output now sits at 0.3 V, and the part of
+  C00 on the span plate matches the follower's gain; the trip lands 0.4 mV below vspan.
+- **The threshold carried the track switches' charge.** In the trim mode the
+  threshold was held while C01 was still live, and the s00 and s11 switches left
+  -7.9 mV on it. A dummy switch now takes that charge back; the trim offset is
+  -0.12 mV at tt.
+- **A comparator without offset storage is fast but not matched.** The lean design
+  (two resistor-loaded pmos stages and an nmos StrongARM, 34 MOS) spreads about 2.7 mV
+  sigma through the sampler over 16 samples, and its latch inputs near 0.63 V decide
+  in 1.4 ns at slow_cold, past the compare cycle (cmp_decide wrong = 7). The first
+  redesign, with offset storage on 0.94 V latch inputs, decided in 0.68 ns there but
+  took 86 MOS, which with the 79 of the old sampler made two fifths of the MOS in a
+  whole-circuit run.
+
 ## Amplifier
 
 - mu fell to about 1 below the band, because the DC block alone leaves the output
@@ -191,8 +208,9 @@ Figures name the bench and corner that gave them; all are from schematics.
 - **Gear integration damped the carrier.** At a 0.3 ps step, gear lowered the detected
   code-10 step of the whole transmitter by 15% against 0.15 ps and left a slow creep
   that looked like self-heating, so the level search and the static runs disagreed by
-  1.5 dB. Trapezoidal integration at 0.3 ps lands within 0.4% of 0.15 ps and settles
-  in 150 ps, so the whole-circuit benches now use it at 0.3 ps, at half the cost.
+  1.5 dB. Trapezoidal integration at 0.3 ps lands within 3% of the step at 0.15 ps and
+  settles in 150 ps, so the whole-circuit benches now use it at 0.3 ps, at half the
+  cost. At 0.45 ps it lost 12%.
 - **The level search's short runs saw no span.** Its first form switched from code 00
   to code 10 within a 500 ps run, and the forced bit reached vdet only after the run
   had ended (see the forced-bit note above). Each level is now a static run of its
