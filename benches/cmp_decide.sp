@@ -43,7 +43,7 @@ meas tran vsupply find v(vdd) at=1n
 let vhalf = vsupply/2
 
 * DECISIONS
-* q is read 0.9 ns after each rising edge; the first strobe has no stored offset yet
+* q is read 0.9 ns after each rising edge, from the second strobe on
 let k = 1
 let wrong = 0
 let decision_ps = 0

@@ -7,14 +7,13 @@ CARRIER = 140e9
 TOP_CODE = 2 ** top.BITS - 1
 
 # Each level is a static code run from the operating point, with the carrier from
-# t = 0. vdet reaches its level within about 150 ps at tt; from three windows of five
+# t = 0. vdet reaches its level within about 80 ps at tt; from three windows of three
 # cycles at the end we estimate what is left, and a run whose remainder exceeds
-# SETTLED of the step, or of vspan, runs again for LONGER times as long, then fails.
+# SETTLED of the step, or of vspan, runs again for the longer time, then fails.
 # 5% of the span is 0.2 dB, under a third of a level step. At slow_hot the
 # amplifier's base feeds take about 100 ps to follow the carrier's rectified current.
-STOP = 250e-12
-LONGER = 3
-WINDOW_CYCLES = 5
+STOPS = (150e-12, 500e-12)
+WINDOW_CYCLES = 3
 SETTLED = 0.05
 SPAN_NODE = "xtop.vspan"
 
@@ -95,7 +94,7 @@ def detected(header, netlist, folder, level):
     code 11. Fails where vdet is still moving at the end.
     """
     name = f"level{level:02d}"
-    for stop in (STOP, LONGER * STOP):
+    for stop in STOPS:
         work = top.run(pathlib.Path(folder) / name, level_deck(header, netlist, level, stop))
         t, vdet, vspan, bias = measure.read_wrdata(work / "level.dat", 3)
         top.check_bias(bias[-1], name)

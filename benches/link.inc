@@ -14,7 +14,7 @@ rd0n d0nemf d0n 50
 .control
 set num_threads=1
 save v(vdet) v(bit1) v(bit0) i(vcc25) i(vcc15) i(vdd) v(xtop.xbias.core_emitter)
-tran 0.3p 4.75n 0 0.3p
+tran 0.3p 4.55n 0 0.3p
 wrdata link.txt v(vdet) v(bit1) v(bit0) i(vcc25) i(vcc15) i(vdd)
 wrdata bias.txt v(xtop.xbias.core_emitter)
 .endc

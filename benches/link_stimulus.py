@@ -3,7 +3,7 @@ import pathlib
 
 SYMBOL = 100e-12
 EDGE = 20e-12 / 0.6          # 20-80% in 20 ps on a straight edge
-PREAMBLE = [(0, 4), (3, 2)]  # level, symbols
+PREAMBLE = [(0, 2), (3, 2)]  # level, symbols
 
 
 def symbols(pattern_path):

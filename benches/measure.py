@@ -75,13 +75,16 @@ def settling_remainder(first, middle, last):
     """What is left of an exponential approach, from three equally spaced window means.
 
     Aitken's estimate: the steps shrink by a constant factor, so the remainder after
-    the last window is the last step times that factor over one less it. Where the
-    steps do not shrink, as with a slow drift or noise, three more last steps stand in.
+    the last window is the last step times that factor over one less it. Steps that
+    shrink slowly or not at all, as with a drift or noise, count as three more of the
+    last step, where the estimate would otherwise run away.
     """
     step, next_step = middle - first, last - middle
-    if step * next_step <= 0 or abs(next_step) >= abs(step):
+    if step * next_step <= 0:
         return 3 * next_step
     factor = next_step / step
+    if factor >= 0.75:
+        return 3 * next_step
     return next_step * factor / (1 - factor)
 
 

@@ -48,8 +48,8 @@ cvdet vdet 0 5f
 * CONTROLS
 * sel rises at 0.5 ns, so the operating point has every hold capacitor on the
 * buffer; clamp for the first 2 ns, lvl through the level search; cclk also strobes
-* once just before the first trial, so the comparator stores its offset in the first
-* 00 cycle as it does in every later one
+* once just before the first trial, so the comparator starts it as it starts every
+* later one
 bsel sel_drive 0 v={vdd * (time > 0.5n ? 1 : 0)}
 rsel sel_drive sel 1k
 csel sel 0 20f

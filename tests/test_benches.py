@@ -134,16 +134,16 @@ class LevelSearchTest(unittest.TestCase):
     def run_search(self, spans, reference):
         tried = []
 
-        def decide(_header, _netlist, _folder, level, _vdd):
+        def detected(_header, _netlist, _folder, level):
             tried.append(level)
-            return spans[level] > reference, 0.5, 0.5 + spans[level]
+            return 0.5, 0.5 + spans[level], reference
 
-        original = level_search.decide
-        level_search.decide = decide
+        original = level_search.detected
+        level_search.detected = detected
         try:
-            return level_search.search("h", "n", "f", vdd=1.2), tried
+            return level_search.search("h", "n", "f"), tried
         finally:
-            level_search.decide = original
+            level_search.detected = original
 
     def test_lands_on_highest_code_below_reference(self):
         spans = [0.01 * 1.15 ** code for code in range(32)]

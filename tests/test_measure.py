@@ -46,6 +46,22 @@ class FourierTest(unittest.TestCase):
             measure.fourier_amplitude(t[:-1], v, CARRIER, 20)
 
 
+class SettlingTest(unittest.TestCase):
+    """The remainder of an exponential approach from three window means."""
+
+    def test_exponential_remainder(self):
+        final, step, factor = 1.0, -0.2, 0.5
+        first, middle, last = (final + step * factor ** k for k in range(3))
+        self.assertAlmostEqual(measure.settling_remainder(first, middle, last), final - last)
+
+    def test_settled_record_leaves_nothing(self):
+        self.assertEqual(measure.settling_remainder(0.8, 0.8, 0.8), 0.0)
+
+    def test_drift_is_not_taken_as_settled(self):
+        # steps that do not shrink give three more of the last step
+        self.assertAlmostEqual(measure.settling_remainder(0.80, 0.81, 0.82), 0.03)
+
+
 class MuTest(unittest.TestCase):
     # worked by hand: delta = -0.1, |s22 - s11* delta| = 0.25, |s12 s21| = 0.2
     def test_known_two_port(self):
