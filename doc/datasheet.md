@@ -24,11 +24,11 @@ Temperature -40 to 105 C. Figures are in the README, with the bench and corner o
 | sel | in | 1 while the start-up logic forces codes and uses the sampler |
 | frc1, frc0 | in | forced code while sel is 1 |
 | clamp | in | restores the sampler's DC level; high during reset |
-| s00, s11, s01 | in | sampler track controls for codes 00, 11 and 01 |
+| s00, s11, s01 | in | sampler track controls for codes 00 and 11; the sampler leaves s01 unused and tracks code 01 on C01 whenever neither s00 nor s11 is high |
 | swp | in | swaps the comparator inputs in the second pass |
 | lvl | in | high through the level pass: the comparator sees held code 10 against held code 00 plus vspan |
 | cclk | in | comparator strobe, high for one cycle |
-| l4 to l0 | in | amplifier level code, 1.2 V CMOS; each code moves the gain by a constant step |
+| l4 to l0 | in | amplifier level code, 1.2 V CMOS; each code moves the gain by 0.2 to 0.7 dB |
 | t4 to t0 | in | LSB trim code, 1.2 V CMOS |
 | q | out | comparator decision, held by an SR latch |
 | rfout | out | 50 ohm single-ended, DC blocked |
@@ -59,7 +59,7 @@ alone, which the trim never moves, and vspan is 4/9 of the wanted 00-to-11 span,
 code 11 is 1.5 times code 10 in amplitude once trimmed. The level code is then frozen.
 
 Each trim bit takes four cycles: code 00 while s00 tracks, code 11 while s11 tracks,
-code 01 while s01 tracks, and a compare cycle with code 01 held while cclk strobes.
+code 01 while C01 tracks, and a compare cycle with code 01 held while cclk strobes.
 The second pass repeats the search with swp high and the decision inverted, and the
 final code is the rounded mean of both. The sequence takes 55 cycles a trial. The
 parameter TRIALS repeats each comparison and decides by majority. It is 511 by

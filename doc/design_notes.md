@@ -174,6 +174,42 @@ Figures name the bench and corner that gave them; all are from schematics.
 - Stability rested on inductor loss (mu 0.2 at 75 GHz with Q 30 at fast_cold). Kit
   resistors in the base returns hold mu above 1.1 for Q up to 30.
 
+### Level loop
+
+The level search on the extracted core lands the code-10 span at 75.5 mV with level
+code 4 at tt, 71.8 mV with code 11 at slow_cold and 73.9 mV with code 24 at slow_hot
+(tx_levels, each corner's own run). At fast_cold even code 0 leaves 234 mV, three times
+vspan, and the detector sits against its headroom. From slow_hot at code 24 to
+fast_cold at code 0 the chain's gain spreads about 20 dB, against the 14 dB the plan
+allowed, and five bits at the plan's largest step of 0.7 dB reach 21.7 dB at most.
+Three attempts at the range, each from pa_gain:
+
+- **Stage 1's base feed.** An exponential step on the base feed gave 21 dB at tt, but
+  steps up to 0.84 dB and 2.6 dB of expansion at code 16, because at 140 GHz the
+  stage's input swing goes as one over its current, so a smaller current compresses
+  less. Stage 1 also could not settle within a cycle after a code change.
+- **Shunts ahead of stage 1.** sg13_lv shunts at the core output and at stage 1's base
+  take carrier current while both stages keep their bias, so compression stays under
+  0.1 dB in the landing window at tt. A gate drive from an exponential and a linear
+  part gave 18.2 dB at tt with steps of 0.15 to 0.69 dB, and 16.4 dB at slow_cold.
+- **A leaner level DAC.** Driving each steering pair's high side from the 1.2 V bit and
+  the low side through one hv inverter cut the DAC from 73 to 53 MOS and kept 18.3 dB at
+  tt, but the range is 16.5, 16.6 and 17.2 dB at slow_cold, slow_hot and fast_cold,
+  because the shunts need 14% to 27% more gate drive per code at the cold corners
+  than a PTAT unit current gives.
+
+The range and the fast_cold landing stay open. The fix we expect is a gate drive that
+follows the shunts' own conductance, for instance a replica shunt held in a loop,
+together with less spread in the chain itself.
+
+- A new level code settles within 0.1% of its vlevel step in 2.0 ns (leveldac_settle,
+  tt), past the 1 ns cycle. The level pass samples code 10 two cycles after the code
+  changes, so its decision sees the code settled; the tail comes from the steering
+  gates' charge on tails of 3 to 50 uA and from the grow mirror's 0.5 pF at 40 uA.
+- At slow_hot, pa_gain's fixed tt drive into the codes where slow_hot lands (21 to 31,
+  shunts off) compresses code 11 by 0.46 dB. The whole-circuit benches drive the
+  amplifier from the extracted core instead; their compression is part of ratio_raw.
+
 ## Reference
 
 - At slow_cold the operating point of the whole transmitter converges only through
