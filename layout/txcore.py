@@ -614,7 +614,8 @@ def units(elements):
         switch = next(one for one in npns if one.nodes[0] == middle)
         emitter = switch.nodes[2]
         degeneration = next(one for one in elements if one.kind in ("rppd", "rsil") and emitter in one.nodes[:2])
-        middle_cap = next(one for one in elements if one.kind == "cmim" and middle in one.nodes[:2])
+        # a unit drawn without its middle-node capacitor keeps its place in the row
+        middle_cap = next((one for one in elements if one.kind == "cmim" and middle in one.nodes[:2]), None)
         found.append({"upper": upper, "switch": switch, "degeneration": degeneration, "middle": middle_cap})
     # NEUTRALIZING PAIRS
     # lon feeds a resistor, then a capacitor onto the collector net
@@ -642,7 +643,8 @@ def unit_block(name, unit, parts, cells, pairs, external, dummy=False):
     pair = [(pairs[pair_name], {"b": cap.nodes[1], "r": feed_end})]
     if dummy:  # shorted dummies need every terminal on ground, the joint too
         pair = [one("neutral"), one("feed")]
-    rows = [[one("switch"), one("degeneration")], [one("middle")], [one("upper"), *pair]]
+    middle = [[one("middle")]] if unit["middle"] is not None else []
+    rows = [[one("switch"), one("degeneration")], *middle, [one("upper"), *pair]]
     return route_block(name, rows, ["gnd"] if dummy else external)
 
 
@@ -650,7 +652,7 @@ def rfdac_block(ports, elements, parts, cells, external):
     """Vbb network below, then the dump row, then the output row, each row M L M between dummy units."""
     found = units(elements)
     pairs = {}
-    taken = {id(element) for unit in found for element in unit.values()}
+    taken = {id(element) for unit in found for element in unit.values() if element is not None}
     count = uses(elements)
     rows = []
     rest = [one for one in elements if id(one) not in taken]
@@ -666,7 +668,7 @@ def rfdac_block(ports, elements, parts, cells, external):
         dummy = unit_block(f"loira_txcore_dummy_{collector}", mine[0], parts, cells, pairs, [], dummy=True)
         blocks = []
         for index, unit in enumerate([msb[0], lsb[0], msb[1]]):
-            inner = list(unit.values())
+            inner = [element for element in unit.values() if element is not None]
             local = Counter(node for element in inner for node in set(element.nodes))
             outside = [net for net in dict.fromkeys(node for element in inner for node in element.nodes)
                        if count[net] > local[net] or net in ports]
