@@ -1,39 +1,18 @@
 .subckt loira_leveldac l4 l3 l2 l1 l0 iref vlevel vcc15 gnd
 
 * LEVEL SHIFT
-* The bits come from the 1.2 V logic. An sg13_hv inverter with a narrow pull-up shifts
-* each bit to vcc15, and two strong inverters drive the steering gates, so every bit
-* settles in tens of picoseconds.
-xminvertn0 shifted0 l0 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strong, a 1.14 V high must win
-xminvertp0 shifted0 l0 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half the nmos, off with a 1.14 V gate since vcc15 - 1.14 V is below its threshold
-xmhighn0 high0 shifted0 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the steering gates
-xmhighp0 high0 shifted0 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmlown0 low0 high0 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlowp0 low0 high0 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xminvertn1 shifted1 l1 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xminvertp1 shifted1 l1 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhighn1 high1 shifted1 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmhighp1 high1 shifted1 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmlown1 low1 high1 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlowp1 low1 high1 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xminvertn2 shifted2 l2 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xminvertp2 shifted2 l2 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhighn2 high2 shifted2 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmhighp2 high2 shifted2 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmlown2 low2 high2 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlowp2 low2 high2 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xminvertn3 shifted3 l3 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xminvertp3 shifted3 l3 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhighn3 high3 shifted3 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmhighp3 high3 shifted3 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmlown3 low3 high3 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlowp3 low3 high3 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xminvertn4 shifted4 l4 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xminvertp4 shifted4 l4 vcc15 vcc15 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhighn4 high4 shifted4 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmhighp4 high4 shifted4 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmlown4 low4 high4 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmlowp4 low4 high4 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The bits come from the 1.2 V logic and drive the high side of each steering pair
+* directly. One sg13_hv inverter a bit on vcc15 drives the low side.
+xminvertn0 low0 l0 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a 1.14 V high leaves the pmos off, so no fight
+xminvertp0 low0 l0 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; off with a 1.14 V gate since vcc15 - 1.14 V is below its threshold, wide so the low side turns on within tens of picoseconds
+xminvertn1 low1 l1 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminvertp1 low1 l1 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminvertn2 low2 l2 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminvertp2 low2 l2 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminvertn3 low3 l3 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminvertp3 low3 l3 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminvertn4 low4 l4 gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xminvertp4 low4 l4 vcc15 vcc15 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * REFERENCE MIRRORS
 * One unit is 3.125 uA, a sixteenth of iref. sg13_hv at L = 2 um sets the step
@@ -56,15 +35,15 @@ xmtail1 tail1 iref gnd gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68
 xmtail2 tail2 iref gnd gnd sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 4 units
 xmtail3 tail3 iref gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 8 units
 xmtail4 tail4 iref gnd gnd sg13_hv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; 16 units
-xmsteerhigh0 step_top high0 tail0 gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; on when the bit is high
+xmsteerhigh0 step_top l0 tail0 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; on when the bit is high, four times the low side as its gate reaches only the logic high
 xmsteerlow0 step_bottom low0 tail0 gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; on when the bit is low
-xmsteerhigh1 step_top high1 tail1 gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsteerhigh1 step_top l1 tail1 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsteerlow1 step_bottom low1 tail1 gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmsteerhigh2 step_top high2 tail2 gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsteerhigh2 step_top l2 tail2 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsteerlow2 step_bottom low2 tail2 gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsteerhigh3 step_top high3 tail3 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsteerhigh3 step_top l3 tail3 gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmsteerlow3 step_bottom low3 tail3 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsteerhigh4 step_top high4 tail4 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsteerhigh4 step_top l4 tail4 gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmsteerlow4 step_bottom low4 tail4 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrstep step_top step_bottom gnd rppd w=2u l=7.2u ; 965 ohm, 3.0 mV a code
 xqstep step_bottom step_bottom gnd gnd npn13G2 Nx=8 ; 37.5 uA diode
@@ -73,23 +52,23 @@ xmgrowdiode grow grow vcc15 vcc15 sg13_lv_pmos w=120u l=0.26u ng=24 as=24.3p ad=
 xmgrowout vlevel grow vcc15 vcc15 sg13_lv_pmos w=120u l=0.26u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u ; feeds vlevel
 
 * LINEAR STEP
-* A fixed 256 units into vlevel, less nine units for each code step, so vlevel
-* receives 9 (28.4 - code) units. The sinks steer to vcc15 when their bit is low.
-xmlinearsource vlevel sourcebias vcc15 vcc15 sg13_lv_pmos w=256u l=0.5u ng=51 as=49.39p ad=49.39p ps=280.7u pd=280.7u ; 256 units
+* A fixed 265 units into vlevel, less nine units for each code step, so vlevel
+* receives 9 (29.4 - code) units. The sinks steer to vcc15 when their bit is low.
+xmlinearsource vlevel sourcebias vcc15 vcc15 sg13_lv_pmos w=265u l=0.5u ng=53 as=51.1p ad=51.1p ps=290.4u pd=290.4u ; 265 units
 xmsink0 sink0 sinkbias gnd gnd sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u ; 9 units
 xmsink1 sink1 sinkbias gnd gnd sg13_lv_nmos w=9u l=0.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u ; 18 units
 xmsink2 sink2 sinkbias gnd gnd sg13_lv_nmos w=18u l=0.5u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u ; 36 units
 xmsink3 sink3 sinkbias gnd gnd sg13_lv_nmos w=36u l=0.5u ng=8 as=8.19p ad=6.84p ps=48.64u pd=39.04u ; 72 units
 xmsink4 sink4 sinkbias gnd gnd sg13_lv_nmos w=72u l=0.5u ng=16 as=15.03p ad=13.68p ps=87.68u pd=78.08u ; 144 units
-xmsinkon0 vlevel high0 sink0 gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on when the bit is high
+xmsinkon0 vlevel l0 sink0 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on when the bit is high, four times the low side so a 1.14 V gate leaves the sink its headroom
 xmsinkoff0 vcc15 low0 sink0 gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on when the bit is low
-xmsinkon1 vlevel high1 sink1 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsinkon1 vlevel l1 sink1 gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmsinkoff1 vcc15 low1 sink1 gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsinkon2 vlevel high2 sink2 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsinkon2 vlevel l2 sink2 gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmsinkoff2 vcc15 low2 sink2 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsinkon3 vlevel high3 sink3 gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmsinkon3 vlevel l3 sink3 gnd sg13_hv_nmos w=32u l=0.45u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmsinkoff3 vcc15 low3 sink3 gnd sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmsinkon4 vlevel high4 sink4 gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmsinkon4 vlevel l4 sink4 gnd sg13_hv_nmos w=64u l=0.45u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 xmsinkoff4 vcc15 low4 sink4 gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * OUTPUT
