@@ -58,7 +58,7 @@ def code_range(header, netlist, folder, level):
     return amplitudes
 
 
-def deck(amplitude, header, netlist):
+def deck(amplitude, header, netlist, reltol=1e-6):
     """The detector at one static level; with no carrier its operating point is the level."""
     period = 1 / CARRIER_HZ
     start = SETTLE_CYCLES * period
@@ -107,7 +107,7 @@ rload rf 0 50
 set num_threads=1
 option reltol=1e-3 vntol=1e-6 abstol=1e-12
 op
-option reltol=1e-6 vntol=1e-12 abstol=1e-16
+option reltol={reltol:g} vntol=1e-12 abstol=1e-16
 {analysis}
 .endc
 .end
@@ -115,7 +115,15 @@ option reltol=1e-6 vntol=1e-12 abstol=1e-16
 
 
 def level(amplitude, header, netlist, folder, index):
-    work = top.run(folder / f"level{index}", deck(amplitude, header, netlist))
+    # At slow_hot the first time step at a reltol of 1e-6 fails in the detector's
+    # devices; 1e-5 passes and leaves about 7 uV on vdet, 2% of the code-00 step there.
+    try:
+        work = top.run(folder / f"level{index}", deck(amplitude, header, netlist))
+    except top.BenchError as problem:
+        if "timestep too small" not in str(problem).lower():
+            raise
+        print(f"# level {index}: the run at a reltol of 1e-6 failed, run again at 1e-5")
+        work = top.run(folder / f"level{index}", deck(amplitude, header, netlist, reltol=1e-5))
     time, vdet, rf = read_wrdata(work / "level.dat", 2)
     period = 1 / CARRIER_HZ
     start = SETTLE_CYCLES * period

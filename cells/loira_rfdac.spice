@@ -1,12 +1,12 @@
 .subckt loira_rfdac lop lon d1 d1b d0 d0b out dump vbias vcc25 gnd
 
 * VBB NETWORK
-* 0.5 mA stack; the series resistor lifts Vbb to about 1.97 V so that the
+* 0.5 mA stack; the series resistor lifts Vbb to about 1.95 V so that the
 * upper devices stay below 1.6 V Vce with their collectors at vcc25, and an off
 * unit's middle node, which floats one leakage Vbe below Vbb, stays below 1.6 V at
 * fast_cold
 xrtop vcc25 vbias gnd rppd w=1u l=3.3u
-xrstack vbias stack1 gnd rppd w=1u l=1.85u
+xrstack vbias stack1 gnd rppd w=1u l=1.5u
 xqbias1 stack1 stack1 stack2 gnd npn13G2 Nx=1
 xqbias2 stack2 stack2 gnd gnd npn13G2 Nx=1
 * decoupling, 2.3 ohm at 140 GHz
