@@ -163,6 +163,16 @@ Figures name the bench and corner that gave them; all are from schematics.
   took 86 MOS, which with the 79 of the old sampler made two fifths of the MOS in a
   whole-circuit run.
 
+- **No lean comparator met speed and offset together.** Two more designs of 32 and 36
+  MOS decided within 0.82 ns at every corner, but without the 0.3 ns strobe delay they
+  decided while the sampler's inputs and the preamplifier were still settling from the
+  11 cycle, which left trim offsets of 4 to 10 mV at the slow corners. With the delay
+  the slow corners decide too late. Over 16 samples the comparator, not the sampler,
+  sets the spread (sampler alone 0.3 mV sigma, comparator 1.3 mV sigma at its input,
+  about 2.1 mV at vdet a mV). Meeting 2 mV at 3 sigma needs either offset storage or
+  about 200 um2 an input device. At slow_hot the sampler's plate lift (5 kohm into
+  40 fF) still moves the level-mode input 0.45 ns after the strobe.
+
 ## Amplifier
 
 - mu fell to about 1 below the band, because the DC block alone leaves the output
