@@ -1,9 +1,14 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables rtl stimulus layout unit test calibrate clean
+.PHONY: all deps tables rtl stimulus layout unit test calibrate clean
 
-all: rtl stimulus layout
+all: deps rtl stimulus layout
+
+# PYTHON PACKAGES
+# gdstk draws the core; numpy is in the kit's Python
+deps:
+	@$(PYTHON) -c "import gdstk, numpy" 2>/dev/null || $(PYTHON) -m pip install gdstk numpy
 
 # SIZING TABLES
 tables:
