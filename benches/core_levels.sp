@@ -40,9 +40,9 @@ rload rfout 0 50
 * BIAS REFERENCE START
 .nodeset v(xbias.mirror_gate)={vcc15 - 0.95} v(xbias.core_base)=0.8 v(xbias.startup_sense)={vcc15}
 
-* trapezoidal integration keeps the carrier's amplitude at a 0.3 ps step; KLU takes
-* a third off the run time of this many devices
-.options method=trap reltol=1e-3 klu
+* trapezoidal integration keeps the carrier's amplitude at a 0.3 ps step; with KLU
+* the operating point of one mismatch sample at code 11 failed
+.options method=trap reltol=1e-3
 
 .control
 set num_threads=1

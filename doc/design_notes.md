@@ -261,26 +261,32 @@ together with less spread in the chain itself.
   to code 10 within a 500 ps run, and the forced bit reached vdet only after the run
   had ended (see the forced-bit note above). Each level is now a static run of its
   own, and a run whose vdet is still moving by more than 5% of the span fails.
+- **KLU lost one mismatch sample's operating point.** In core_levels, sample 5 at code
+  11 failed its operating point with KLU at the Vbb stack's diodes and ran without
+  it. The core bench now uses the default solver.
 - **A singular matrix on the first Newton try failed the benches.** With KLU the
   whole-circuit operating point often meets one before gmin stepping completes. The
   benches now fail on it only where no stepping completes after it.
 
 ## Open
 
-- **The output level spreads 13.6 dB over the corners.** Code 11 at RFOUT runs from
-  -3.9 dBm at slow_hot to +9.8 dBm at fast_cold (tx_levels), because the npn13G2's
-  fT runs from 257 to 491 GHz and the amplifier's gain from 7 to 18 dB (pa_sp). The
-  detector cannot serve the resulting 13 to 520 mV span, which leaves eye_step and
-  det_rise unmet at the slow corners and det_law_low at fast_cold. Attempts so far,
-  each from tx_levels:
-  - A 0.5 dB input pad in place of 2 dB and 1 dB more drive from the lattice moved
-    slow_hot from -5.7 to -3.9 dBm, and every corner with it.
-  - 15% more amplifier current raised slow_hot by 0.24 dB; 10% more unit current by
-    0.22 dB.
-  - A PTAT amplifier bias left fast_cold at +9.6 dBm, and a reference fed from vcc25
-    at +9.7 dBm.
-
-  An output level trim at start-up is the fix we expect.
+- **The output level spread 13.6 dB over the corners before the level loop.** Code 11
+  at RFOUT ran from -3.9 dBm at slow_hot to +9.8 dBm at fast_cold (tx_levels, first
+  cut), because the npn13G2's fT runs from 257 to 491 GHz. A 0.5 dB input pad, 15%
+  more amplifier current, 10% more unit current, a PTAT amplifier bias and a reference
+  fed from vcc25 each moved it by under 2 dB. The level loop now lands RFOUT at code 11
+  between -2.0 and -0.6 dBm at every corner, but at fast_cold only at level code 0 and
+  with the span still three times too large (see Level loop).
+- **The detected rise is slow at every corner.** det_step gives 49.8 ps at tt on the
+  extracted core (46.5 ps on its schematic) and up to 68 ps at slow_hot, against 45 ps.
+  The drivers' edge (about 35 ps 10-90% on the drawn d1 wire), the units' turn-on
+  through their middle-node capacitors and the detector each take 25 to 35 ps, and at
+  slow_cold the symbols overlap at 10 Gbaud (link step_min_mv -16 mV).
 - **The balun self-heats.** After a 00-to-11 step the detected level creeps up 7.6% over
   12 ns, because the balun devices heat from the rectified current and the replica
   does not.
+- **The whole-circuit benches cost more CPU than CI allows.** With the extracted core
+  (178 MOS, one a finger), the level DAC and the level search ahead of each of the four
+  whole-circuit benches, one full run takes about 4 CPU hours on this machine, the
+  link bench about 17 minutes a corner and the calibration bench over an hour, against
+  150 minutes for the whole of CI and 40 for the calibration.
