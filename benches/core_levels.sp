@@ -39,6 +39,9 @@ rload rfout 0 50
 
 * BIAS REFERENCE START
 .nodeset v(xbias.mirror_gate)={vcc15 - 0.95} v(xbias.core_base)=0.8 v(xbias.startup_sense)={vcc15}
+* Vbb, near 0.78 vcc25 at every corner; without it the operating point at slow_hot
+* failed at the Vbb stack's diodes once the LSB middle-node capacitor was missing
+.nodeset v(vbias)={0.78 * vcc25}
 
 * trapezoidal integration keeps the carrier's amplitude at a 0.3 ps step; with KLU
 * the operating point of one mismatch sample at code 11 failed

@@ -186,10 +186,10 @@ Figures name the bench and corner that gave them; all are from schematics.
 
 ### Level loop
 
-The level search on the extracted core lands the code-10 span at 75.5 mV with level
-code 4 at tt, 71.8 mV with code 11 at slow_cold and 73.9 mV with code 24 at slow_hot
-(tx_levels, each corner's own run). At fast_cold even code 0 leaves 234 mV, three times
-vspan, and the detector sits against its headroom. From slow_hot at code 24 to
+The level search on the extracted core lands the code-10 span at 77.0 mV with level
+code 4 at tt, 73.7 mV with code 11 at slow_cold and 74.0 mV with code 24 at slow_hot
+(tx_levels, last CI run). At fast_cold even code 0 leaves 242 mV, three times vspan,
+and the detector sits against its headroom. From slow_hot at code 24 to
 fast_cold at code 0 the chain's gain spreads about 20 dB, against the 14 dB the plan
 allowed, and five bits at the plan's largest step of 0.7 dB reach 21.7 dB at most.
 Three attempts at the range, each from pa_gain:
@@ -287,6 +287,15 @@ together with less spread in the chain itself.
   does not.
 - **The whole-circuit benches cost more CPU than CI allows.** With the extracted core
   (178 MOS, one a finger), the level DAC and the level search ahead of each of the four
-  whole-circuit benches, one full run takes about 4 CPU hours on this machine, the
-  link bench about 17 minutes a corner and the calibration bench over an hour, against
-  150 minutes for the whole of CI and 40 for the calibration.
+  whole-circuit benches, the last CI run took 260 CPU minutes and 96 minutes of wall
+  time on 8 cores, the link bench about 10 minutes a corner and the calibration bench
+  96 minutes, against 150 minutes for the whole of CI and 40 for the calibration.
+- **The calibration fails in the closed loop.** In the last CI run the calibration
+  bench at tt ended with level code 0, where the code-10 span is 47 mV against vspan's
+  77 mV, and with the trim passes at codes 0 and 1, an end stop each, for a ratio of
+  0.510 (the first cut's was 0.9005). The second pass inverts the decision and swaps
+  the inputs, yet both passes went the same way, so the comparator saw a difference
+  that swapped with swp and outweighed the 01 level's. The rebuilt sampler and the
+  lean comparator pass sampler_offset at tt, whose stand-in search steps vdet from a
+  behavioral source; the whole sequence with the logic has not been rerun since, as
+  one run takes 96 minutes.
