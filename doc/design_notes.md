@@ -297,5 +297,10 @@ together with less spread in the chain itself.
   the inputs, yet both passes went the same way, so the comparator saw a difference
   that swapped with swp and outweighed the 01 level's. The rebuilt sampler and the
   lean comparator pass sampler_offset at tt, whose stand-in search steps vdet from a
-  behavioral source; the whole sequence with the logic has not been rerun since, as
-  one run takes 96 minutes.
+  behavioral source. A run of the sequence's first 11 ns shows why: in the level pass
+  the comparator inputs sit at 0.6 to 0.75 V, where sampler_offset puts them near
+  0.3 V, and held V10 stays 54 to 80 mV above held V00 plus vspan for code-10 spans
+  of 74 to 220 mV, about 35 mV plus a quarter of the span. The comparator decides
+  that difference correctly every time, so the level pass clears every bit. The
+  sampler's restore leaves its follower at another operating point when vdet comes
+  from the detector and sel rises after reset; the fix has not been found.
