@@ -69,9 +69,11 @@ are in signoff/pending and are printed by every run.
 | core_ratio (own) | core_levels.ratio_raw | at least 0.7 | 0.870 | 0.937 | 0.948 | 0.850 | extracted | met |
 
 The calibration bench at tt ended with level code 0, where the code-10 span is 47 mV
-against vspan's 77 mV, and with both trim passes at an end stop (codes 0 and 1). The
-sampler and comparator pass sampler_offset at tt, so their closed-loop decisions in
-the full sequence are the open fault; the first cut's calibration met 0.9005.
+against vspan's 77 mV, and with both trim passes at an end stop (codes 0 and 1). In a rerun
+of the first 11 ns the comparator inputs sat near 0.7 V, against 0.3 V in
+sampler_offset, and held V10 stayed 54 to 80 mV above held V00 plus vspan at every
+level code, so the comparator cleared every bit. The sampler's restore in the closed
+loop is the open fault; the first cut's calibration met 0.9005.
 
 ### Mismatch, 16 fixed-seed samples at tt
 
