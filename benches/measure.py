@@ -71,6 +71,20 @@ def mean_over(t, v, start, end):
 
 # STABILITY
 
+def mu_factor(s11, s12, s21, s22):
+    """Edwards-Sinsky mu at each frequency."""
+    s11, s12, s21, s22 = (np.asarray(s, dtype=complex) for s in (s11, s12, s21, s22))
+    if not (s11.shape == s12.shape == s21.shape == s22.shape) or s11.size == 0:
+        raise MeasureError("S-parameter records differ in length or are empty")
+    delta = s11 * s22 - s12 * s21
+    mu = (1 - abs(s11) ** 2) / (abs(s22 - np.conj(s11) * delta) + abs(s12 * s21))
+    if not np.all(np.isfinite(mu)):
+        raise MeasureError("mu is not finite")
+    return mu
+
+
+# STEP RESPONSE
+
 def settling_remainder(first, middle, last):
     """What is left of an exponential approach, from three equally spaced window means.
 
@@ -87,20 +101,6 @@ def settling_remainder(first, middle, last):
         return 3 * next_step
     return next_step * factor / (1 - factor)
 
-
-def mu_factor(s11, s12, s21, s22):
-    """Edwards-Sinsky mu at each frequency."""
-    s11, s12, s21, s22 = (np.asarray(s, dtype=complex) for s in (s11, s12, s21, s22))
-    if not (s11.shape == s12.shape == s21.shape == s22.shape) or s11.size == 0:
-        raise MeasureError("S-parameter records differ in length or are empty")
-    delta = s11 * s22 - s12 * s21
-    mu = (1 - abs(s11) ** 2) / (abs(s22 - np.conj(s11) * delta) + abs(s12 * s21))
-    if not np.all(np.isfinite(mu)):
-        raise MeasureError("mu is not finite")
-    return mu
-
-
-# STEP RESPONSE
 
 def crossing_time(t, v, level, rising, after=None):
     """First time after `after` where v crosses `level` in the given direction."""

@@ -61,9 +61,9 @@ def run(work, deck):
     problem = re.search(r"^\s*error.*$|^.*(timestep too small|simulation\(s\) aborted|transient op).*$", text, re.M | re.I)
     # Newton may meet a singular matrix on its first try at the operating point; that
     # counts only where no gmin or source stepping completes after it
-    singular = [m.end() for m in re.finditer(r"singular matrix", text, re.I)]
-    stepped = [m.end() for m in re.finditer(r"(gmin|source) stepping completed", text, re.I)]
-    if not problem and singular and not (stepped and max(stepped) > max(singular)):
+    lower = text.lower()
+    stepped = max(lower.rfind("gmin stepping completed"), lower.rfind("source stepping completed"))
+    if not problem and lower.rfind("singular matrix") > stepped:
         problem = re.search(r"^.*singular matrix.*$", text, re.M | re.I)
     if done.returncode != 0 or problem:
         line = problem.group(0).strip() if problem else f"exit code {done.returncode}"

@@ -174,7 +174,7 @@ On a fresh machine two commands do everything:
 
 `make tables` rebuilds the fT and gm/ID sizing tables in build/tables. `.ci/run`
 checks the tools and calls `make test`. The crossed corners run by hand with
-`signoff sim tests/cases/crossed.toml BENCH --corner NAME`.
+`signoff sim tests/cases/crossed.toml BENCH --corner NAME --samples 0`.
 
 ## Repository
 
