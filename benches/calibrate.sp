@@ -60,9 +60,10 @@ xtop lo d1p d1n d0p d0n sel frc1 frc0 clamp s00 s11 s01 swp lvl cclk l4 l3 l2 l1
 set num_threads=1
 save v(rfout) v(vdet) v(q) v(cclk) v(s00) v(s11) v(s01) v(lvl) v(done) v(endstop) v(top) v(l4) v(l3) v(l2) v(l1) v(l0) v(t4) v(t3) v(t2) v(t1) v(t0) v(f4) v(f3) v(f2) v(f1) v(f0) v(g4) v(g3) v(g2) v(g1) v(g0)
 * A reltol of 1e-3 chose the same codes as 1e-4 and 3e-4 and moved ratio_cal by
-* 0.003, in a third of the time; a 0.3 ps step moves the levels by under 0.3 dB
-* against 0.15 ps but their spacing ratio by under 0.001
-.options reltol=1e-3 klu
+* 0.003, in a third of the time. Trapezoidal integration at 0.3 ps keeps the
+* carrier's amplitude as the level search's runs do, where gear lowered the
+* detected step by 15%.
+.options method=trap reltol=1e-3 klu
 tran 0.3p 59.1n 0 0.3p
 wrdata calibrate.txt v(rfout) v(vdet) v(q) v(cclk) v(s00) v(s11) v(s01) v(lvl)
 wrdata codes.txt v(done) v(endstop) v(top) v(l4) v(l3) v(l2) v(l1) v(l0) v(t4) v(t3) v(t2) v(t1) v(t0) v(f4) v(f3) v(f2) v(f1) v(f0) v(g4) v(g3) v(g2) v(g1) v(g0)

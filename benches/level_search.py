@@ -7,12 +7,13 @@ CARRIER = 140e9
 TOP_CODE = 2 ** top.BITS - 1
 
 # Each level is a static code run from the operating point, with the carrier from
-# t = 0. vdet reaches its level within about 80 ps at tt; from three windows of three
-# cycles at the end we estimate what is left, and a run whose remainder exceeds
-# SETTLED of the step, or of vspan, runs again for the longer time, then fails.
-# 5% of the span is 0.2 dB, under a third of a level step. At slow_hot the
+# t = 0. vdet reaches its level within about 300 ps at tt; from three windows of three
+# cycles at the end we estimate what is left and add it. A run whose remainder
+# exceeds SETTLED of the step, or of vspan, runs again for the longer time, then
+# fails. 5% of the span is 0.2 dB, under a third of a level step, and the estimate
+# at 250 ps lands within 0.4% of a 500 ps run (tx_levels, tt). At slow_hot the
 # amplifier's base feeds take about 100 ps to follow the carrier's rectified current.
-STOPS = (150e-12, 500e-12)
+STOPS = (250e-12, 500e-12)
 WINDOW_CYCLES = 3
 SETTLED = 0.05
 SPAN_NODE = "xtop.vspan"
@@ -74,8 +75,9 @@ rload rfout 0 50
 .nodeset v(xtop.xbias.mirror_gate)={{vcc15 - 0.95}} v(xtop.xbias.core_base)=0.8 v(xtop.xbias.startup_sense)={{vcc15}}
 
 * trapezoidal integration keeps the carrier's amplitude, where gear damped it enough
-* at 0.3 ps to lower vdet's step by 15%; KLU takes a third off the run time
-.options method=trap reltol=1e-3 klu
+* at 0.3 ps to lower vdet's step by 15%; the default solver finds this operating
+* point in a fifth of KLU's iterations
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 save v(vdet) v({SPAN_NODE}) v({top.BIAS_NODE})
@@ -112,7 +114,7 @@ def detected(header, netlist, folder, level):
                              f"more than {100 * SETTLED:.0f}% of {1e3 * scale:.1f} mV")
     print(f"# {name}: vdet {1e3 * vdet[0]:.2f} mV at code 00 and {1e3 * last:.2f} mV at code 10, "
           f"{1e3 * remainder:.2f} mV estimated left to settle")
-    return vdet[0], last, vspan[-1]
+    return vdet[0], last + remainder, vspan[-1]
 
 
 def search(header, netlist, folder):

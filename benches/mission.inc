@@ -45,8 +45,9 @@ rload rfout 0 50
 
 * trapezoidal integration keeps the carrier's amplitude at a 0.3 ps step, within 3%
 * of the detected code-10 step at 0.15 ps, where gear lost 15%; a reltol of 1e-3
-* moves it by 0.1%, and KLU takes a third off the run time of this many devices
-.options method=trap reltol=1e-3 klu
+* moves it by 0.1%. KLU is left out, because it takes five times the iterations to
+* find each operating point, and tx_levels ran in 2.5 times the time with it.
+.options method=trap reltol=1e-3
 
 xtop lo d1p d1n d0p d0n sel frc1 frc0 clamp s00 s11 s01 swp lvl cclk l4 l3 l2 l1 l0 t4 t3 t2 t1 t0 q rfout vdet
 + vcc25 vcc15 vdd 0 loira_top

@@ -33,8 +33,10 @@ xmbaseshunt baseshunt gate gnd gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.
 xcin in base1 cap_cmim w=5.36u l=5.36u ; 43 fF series, light step-up from the base
 lbase1 base1 base1_loss 110p ; tunes the base and shunt capacitance, Q 15 at 140 GHz
 rbase1 base1_loss base1_return 6.45
-* The damping resistors hold mu above 1.1 even if the drawn inductors reach Q 30.
-* Without them the margin rests on the inductor loss, and fast_cold fell to mu 0.2 near 75 GHz at Q 30.
+* The damping resistors take the low-frequency dip that fell to mu 0.2 near 75 GHz at
+* fast_cold with the inductors at Q 30. Near the band mu still rests on the inductor
+* loss, and at Q 30 fast_cold falls to 0.98 at 140 GHz (pa_sp with every inductor's
+* series resistance halved).
 xrdamping1 base1_return bypass1 gnd rsil w=4u l=1.83u ; 5.4 ohm
 xcbypass1 bypass1 gnd cap_cmim w=18.2u l=18.2u ; 0.5 pF, RF ground for the base feed
 
@@ -57,7 +59,9 @@ rneutral neutral_loss neutral_block 8.79
 xcneutral neutral_block base1 cap_cmim w=18.2u l=18.2u ; 0.5 pF DC block
 
 * INTERSTAGE
-xcinterstage collector1 base2 cap_cmim w=6.38u l=6.38u ; 62 fF series
+* mu near the band follows this capacitor. At 62 fF the +10% of wcs MIM capacitors, with
+* ff transistors at -40 C, took mu down to 0.95 at 134 GHz.
+xcinterstage collector1 base2 cap_cmim w=6.12u l=6.12u ; 57 fF series, mu 1.12 at that crossing and tt gain within 0.05 dB
 lbase2 base2 base2_loss 99p ; tunes the stage 2 input, Q 15 at 140 GHz
 rbase2 base2_loss base2_return 5.81
 xrdamping2 base2_return bypass2 gnd rsil w=2u l=1.25u ; 8.8 ohm

@@ -17,9 +17,9 @@ xmconnectn vdet sel coupled gnd sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p
 xmconnectp vdet seln coupled vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u               ; 300 ohm at 0.75 V, the gate settles with vdet
 xmconnectcn vdet clamp coupled gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmconnectcp vdet clampn coupled vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* parks the coupling capacitor's input plate at ground in mission mode
-xmpark coupled seln parkx gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmparkc parkx clampn gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* keeps the coupling capacitor's input plate at vdet's DC level in mission mode, so
+* the clamp in reset starts settled; 120 kohm into 2 pF passes no data-rate load
+xrbleed vdet coupled gnd rhigh w=0.5u l=40u
 
 * DC RESTORE
 * while clamp is high the follower's gate is set so that its output sits 0.3 V

@@ -146,6 +146,15 @@ Figures name the bench and corner that gave them; all are from schematics.
 - An Nx = 2 gain pair put enough Miller load on the balun output to slow the rise to
   30 to 38 ps in the block bench; Nx = 1 halves it.
 
+- **The restore charged a parked plate.** In mission mode the coupling capacitor's
+  input plate was parked at ground, and the clamp in reset, 2 and 4 um switches into
+  2 pF, charged it only part way in the calibrate bench's 1 ns of reset. When sel then
+  joined the plate to vdet, the follower's gate rose by the rest, the comparator
+  inputs sat near 0.7 V instead of 0.3 V, and the level pass cleared every bit
+  (calibrate, tt, ratio_cal 0.510). sampler_offset starts with the plate on vdet and
+  never saw it. A 120 kohm rhigh now holds the plate at vdet's DC level in mission
+  mode. The first 5.5 ns of the sequence put the comparator inputs at 0.31 V at code
+  00 (calibrate deck cut short, tt).
 - **The sampler's follower had a gain of 0.63.** Its current sink sat in triode at
   0.17 V with 4.3 mS, so the held levels came out at 0.63 of vdet while vspan joined
   after the follower, and the level trip landed at 93 mV of span against a vspan of
@@ -182,7 +191,16 @@ Figures name the bench and corner that gave them; all are from schematics.
 - At peak-fT density the amplifier compressed 0.37 dB at +5 dBm. Both stages now run
   at 1.2 to 1.6 mA per emitter, giving 0.12 dB.
 - Stability rested on inductor loss (mu 0.2 at 75 GHz with Q 30 at fast_cold). Kit
-  resistors in the base returns hold mu above 1.1 for Q up to 30.
+  resistors in the base returns take that dip. Near the band mu still rests on the
+  inductors' loss, and at Q 30 fast_cold falls to 0.98 at 140 GHz (pa_sp with every
+  inductor's series resistance halved, run by hand).
+- **mu fell below 1 where ff transistors meet wcs passives.** At -40 C and +5% supplies
+  the 10% larger MIM capacitors put the 62 fF interstage capacitor where mu fell to
+  0.95 at 134 GHz at level code 31 (pa_sp, fast_cold_wcs in the crossed corners). The
+  resistor corner played no part. Each loss element we tried gave about 0.3 of mu per
+  dB of gain at tt, so the capacitor went to 57 fF instead, with no added loss. mu is
+  1.12 there, the locked corners keep 1.24 or more, and the tt gain moves by under
+  0.06 dB at every level code (pa_gain).
 
 ### Level loop
 
@@ -261,6 +279,16 @@ together with less spread in the chain itself.
   to code 10 within a 500 ps run, and the forced bit reached vdet only after the run
   had ended (see the forced-bit note above). Each level is now a static run of its
   own, and a run whose vdet is still moving by more than 5% of the span fails.
+- **The level search ran every level twice.** At 150 ps vdet still held 5% to 11% of
+  its step at tt, so every run went again for 500 ps. From three windows of three
+  cycles the search now estimates what is left and adds it; at 250 ps the estimate
+  lands within 0.4% of the 500 ps level (tx_levels, tt), and the search takes 1.7
+  minutes at tt instead of 4.5.
+- **KLU slowed the short runs.** It takes about five times the Newton iterations of
+  the default solver to find the whole transmitter's operating point, which outweighs
+  its 10% gain in the transient. tx_levels' static codes ran in 104 s without it and
+  in more than 250 s with it (tt). Only the calibration bench, with one operating
+  point and 59 ns of transient, keeps it.
 - **KLU lost one mismatch sample's operating point.** In core_levels, sample 5 at code
   11 failed its operating point with KLU at the Vbb stack's diodes and ran without
   it. The core bench now uses the default solver.
