@@ -10,6 +10,7 @@ import link  # noqa: E402
 import link_stimulus  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
+import pa_crossed  # noqa: E402
 
 TWO_LEVELS = """
 .subckt unit out base gnd
@@ -172,6 +173,26 @@ class LevelSearchTest(unittest.TestCase):
 
 
 import calibrate  # noqa: E402
+
+
+class CrossedHeaderTest(unittest.TestCase):
+    HEADER = """.lib /kit/models/cornerMOSlv.lib mos_ff
+.lib /kit/models/cornerRES.lib res_bcs
+.lib /kit/models/cornerCAP.lib cap_bcs
+.lib /kit/models/cornerHBT.lib hbt_bcs
+.temp -40
+"""
+
+    def test_passives_turn_worst_case(self):
+        lines = pa_crossed.crossed_header(self.HEADER).splitlines()
+        self.assertEqual(lines[1], ".lib /kit/models/cornerRES.lib res_wcs")
+        self.assertEqual(lines[2], ".lib /kit/models/cornerCAP.lib cap_wcs")
+
+    def test_transistors_and_temperature_stay(self):
+        lines = pa_crossed.crossed_header(self.HEADER).splitlines()
+        self.assertEqual(lines[0], ".lib /kit/models/cornerMOSlv.lib mos_ff")
+        self.assertEqual(lines[3], ".lib /kit/models/cornerHBT.lib hbt_bcs")
+        self.assertEqual(lines[4], ".temp -40")
 
 
 class CalibrateRecordTest(unittest.TestCase):
