@@ -8,7 +8,6 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import level_search  # noqa: E402
 import top  # noqa: E402
-from netlist import read_op  # noqa: E402
 from measure import MeasureError, fourier_amplitude, law_error_db, mean_over, read_wrdata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -58,18 +57,13 @@ def code_range(header, netlist, folder, level):
     return amplitudes
 
 
-def deck(amplitude, header, netlist, reltol=1e-6):
-    """The detector at one static level; with no carrier its operating point is the level."""
+def deck(amplitude, header, netlist, reltol):
+    """The detector at one static level; at zero amplitude the run gives the baseline."""
     period = 1 / CARRIER_HZ
     start = SETTLE_CYCLES * period
     stop = (SETTLE_CYCLES + AVERAGE_CYCLES) * period
     step = period / STEPS_PER_CYCLE
     ramp = RAMP_CYCLES * period
-    if amplitude > 0:
-        analysis = (f"save v(vdet) v(rf)\ntran {step:.6g} {stop:.9g} {start:.9g} {step:.6g}\n"
-                    "wrdata level.dat v(vdet) v(rf)")
-    else:
-        analysis = "op\nprint v(vdet) > baseline.txt"
     return f"""* loira_det static level, {amplitude:.6g} V peak at the node
 .include {header}
 .include {netlist}
@@ -108,22 +102,16 @@ set num_threads=1
 option reltol=1e-3 vntol=1e-6 abstol=1e-12
 op
 option reltol={reltol:g} vntol=1e-12 abstol=1e-16
-{analysis}
+save v(vdet) v(rf)
+tran {step:.6g} {stop:.9g} {start:.9g} {step:.6g}
+wrdata level.dat v(vdet) v(rf)
 .endc
 .end
 """
 
 
-def level(amplitude, header, netlist, folder, index):
-    # At slow_hot the first time step at a reltol of 1e-6 fails in the detector's
-    # devices; 1e-5 passes and leaves about 7 uV on vdet, 2% of the code-00 step there.
-    try:
-        work = top.run(folder / f"level{index}", deck(amplitude, header, netlist))
-    except top.BenchError as problem:
-        if "timestep too small" not in str(problem).lower():
-            raise
-        print(f"# level {index}: the run at a reltol of 1e-6 failed, run again at 1e-5")
-        work = top.run(folder / f"level{index}", deck(amplitude, header, netlist, reltol=1e-5))
+def level(amplitude, header, netlist, folder, index, reltol):
+    work = top.run(folder / f"level{index}", deck(amplitude, header, netlist, reltol))
     time, vdet, rf = read_wrdata(work / "level.dat", 2)
     period = 1 / CARRIER_HZ
     start = SETTLE_CYCLES * period
@@ -133,28 +121,45 @@ def level(amplitude, header, netlist, folder, index):
     return mean_over(time, vdet, time[0], time[-1]), fourier_amplitude(time, rf, CARRIER_HZ, AVERAGE_CYCLES - 1)
 
 
-def law_error(a00, a11, header, netlist, folder):
-    """Run the baseline and the levels from a00 to a11 (V peak at the node) and return the law error in dB."""
-    amplitudes = np.linspace(a00, a11, LEVELS)
-    work = top.run(folder / "level0", deck(0.0, header, netlist))
-    values = read_op(work / "baseline.txt")
-    if "v(vdet)" not in values:
-        raise MeasureError("the operating point gave no vdet")
-    baseline = values["v(vdet)"]
+def levels(a00, a11, header, netlist, folder, reltol):
+    """The baseline and the levels from a00 to a11 (V peak at the node), all at one reltol.
+
+    The baseline is a run at zero amplitude over the same window, so the run's own
+    offset from the operating point cancels. At slow_hot that offset was 0.49 mV at a
+    reltol of 1e-5, beside a code-00 step of 0.35 mV.
+    """
+    baseline, _node = level(0.0, header, netlist, folder, 0, reltol)
     outputs, nodes = [], []
     # The tap loads the node a little, so the lowest level measures that loading
     # and the higher levels drive the source harder to land on their amplitude.
     loading = 1.0
-    for index, amplitude in enumerate(amplitudes, start=1):
-        output, node = level(amplitude / loading, header, netlist, folder, index)
+    for index, amplitude in enumerate(np.linspace(a00, a11, LEVELS), start=1):
+        output, node = level(amplitude / loading, header, netlist, folder, index, reltol)
         if index == 1:
             loading = node / amplitude
         outputs.append(output)
         nodes.append(node)
         print(f"level {index}: node {node:.4f} V for {amplitude:.4f} V, vdet {output:.6f} V")
+    print(f"baseline vdet {baseline:.6f} V")
+    return baseline, outputs, nodes
+
+
+def law_error(a00, a11, header, netlist, folder):
+    """The law error in dB between the code-00 and code-11 amplitudes.
+
+    At slow_hot a run at a reltol of 1e-6 fails its first time step in the detector's
+    devices, so every run of the set goes again at 1e-5.
+    """
+    for reltol in (1e-6, 1e-5):
+        try:
+            baseline, outputs, nodes = levels(a00, a11, header, netlist, folder, reltol)
+            break
+        except top.BenchError as problem:
+            if reltol == 1e-5 or "timestep too small" not in str(problem).lower():
+                raise
+            print(f"# a run at a reltol of {reltol:g} failed, every level runs again at 1e-5")
     deltas = np.array(outputs) - baseline
     powers = np.array(nodes) ** 2 / (2 * 50)
-    print(f"baseline vdet {baseline:.6f} V")
     return law_error_db(powers, deltas)
 
 

@@ -289,6 +289,14 @@ together with less spread in the chain itself.
   its 10% gain in the transient. tx_levels' static codes ran in 104 s without it and
   in more than 250 s with it (tt). Only the calibration bench, with one operating
   point and 59 ns of transient, keeps it.
+- **det_law read a solver offset as law error at slow_hot.** There the detector's runs
+  pass only at a reltol of 1e-5, and such a run sits 0.49 mV above the operating
+  point taken at 1e-6 even with no carrier, beside a code-00 step of 0.35 mV. The
+  baseline was that operating point, so the code-00 step came out 2.4 times too large
+  and the law error -3.94 dB (det_law, slow_hot). The baseline is now a run at zero
+  amplitude with the same reltol and window as the levels, and all of them go again
+  at 1e-5 when one fails at 1e-6. The law error is -0.08 dB at slow_hot and -0.19 dB
+  at tt.
 - **KLU lost one mismatch sample's operating point.** In core_levels, sample 5 at code
   11 failed its operating point with KLU at the Vbb stack's diodes and ran without
   it. The core bench now uses the default solver.
