@@ -98,15 +98,19 @@ xc01 level01 gnd cap_cmim w=23.5u l=23.5u
 
 * SPAN PLATE
 * in the level pass the plate of C00 moves from ground to vspan once the s00 switch
-* has opened, about 0.2 ns after the clock edge, as V10 reaches the buffer
-xrplatedelay s00 s00late gnd rppd w=0.5u l=9u                                   ; 5 kohm into 40 fF, tuned so the level decision sees no glitch
+* has opened, 0.35 to 0.5 ns after the clock edge, just after V10 reaches C01. The
+* plate is grounded by s00 itself and the high path is closed by nor(s00, s00late), so
+* the two paths overlap for one gate delay at most and do not pull vspan down.
+xrplatedelay s00 s00late gnd rppd w=0.5u l=14u                                  ; 7.5 kohm into 45 fF, centres the level-mode offset
 xcplatedelay s00late gnd cap_cmim w=4u l=4u
-xmplateinvp s00lateb s00late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmplateinvn s00lateb s00late gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmplatenorp1 platenorx s00 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u            ; a fast rising edge, so the RC and not the gate sets the delay
+xmplatenorp2 s00lateb s00late platenorx vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+xmplatenorn1 s00lateb s00 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u              ; opens the high path as s00 rises
+xmplatenorn2 s00lateb s00late gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xplatehigh1 vspan lvl platex gnd sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xplatehigh2 platex s00lateb plate gnd sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 xplatelow1 plate lvln gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xplatelow2 plate s00late gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xplatelow2 plate s00 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                 ; the plate falls with the 00 cycle's start
 
 * SWAP
 * 12 um against the comparator's input capacitance

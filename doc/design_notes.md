@@ -164,6 +164,15 @@ Figures name the bench and corner that gave them; all are from schematics.
   threshold was held while C01 was still live, and the s00 and s11 switches left
   -7.9 mV on it. A dummy switch now takes that charge back; the trim offset is
   -0.12 mV at tt.
+- **The span lift's timing set the level-mode offset.** A weak inverter on the delayed
+  s00 edge lifted the plate about 0.15 ns later at the slow corners than at the fast
+  ones, and its low and high switches overlapped on every edge, which pulled vspan
+  down by 16 mV through the bias block's output. The comparator's resistor-loaded
+  preamplifier still held the resulting step between its inputs at the strobe, so the
+  level offset was -3.5 mV at slow_cold and -3.0 mV at slow_hot (sampler_offset). The
+  high switch now closes on nor(s00, s00late) and s00 itself grounds the plate, so the
+  switches never overlap and a 7.5 kohm resistor into 45 fF sets the delay. The level
+  offset is -0.82 to +0.19 mV at the locked corners and +1.73 mV at fast_hot_low.
 - **A comparator without offset storage is fast but not matched.** The lean design
   (two resistor-loaded pmos stages and an nmos StrongARM, 34 MOS) spreads about 2.7 mV
   sigma through the sampler over 16 samples, and its latch inputs near 0.63 V decide
