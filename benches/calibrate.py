@@ -10,7 +10,7 @@ import measure  # noqa: E402
 CARRIER = 140e9
 CYCLES = 20
 HOLD_CYCLES = 10
-SLOT_ENDS = (57.6e-9, 58.1e-9, 58.6e-9, 59.1e-9)  # codes 00, 01, 10 and 11
+SLOT_ENDS = (57.6e-9, 58.6e-9, 59.6e-9, 60.6e-9)  # codes 00, 01, 10 and 11
 COLUMNS = ("done", "endstop", "top", "level", "trim", "first", "second")
 
 

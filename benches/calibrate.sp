@@ -19,10 +19,12 @@ vrst rstemf 0 pwl(0 0 1n 0 1.03n {vdd})
 rrst rstemf rst_n 50
 
 * DATA
-* code 00 while the search runs; done rises at 56.5 ns, then 00, 01, 10 and 11
-* follow for 0.5 ns each
-vbit1 bit1 0 pwl(0 0 58.1n 0 58.133n 1)
-vbit0 bit0 0 pwl(0 0 57.6n 0 57.633n 1 58.1n 1 58.133n 0 58.6n 0 58.633n 1)
+* code 00 while the search runs; done rises at 56.5 ns, code 00 holds to 57.6 ns,
+* then 01, 10 and 11 follow for 1 ns each. After a 0.5 ns slot the levels still
+* carried the units' turn-off tails and the drivers' return to the data path, which
+* put ratio_cal at 0.704 where static runs at the same codes give 0.784.
+vbit1 bit1 0 pwl(0 0 58.6n 0 58.633n 1)
+vbit0 bit0 0 pwl(0 0 57.6n 0 57.633n 1 58.6n 1 58.633n 0 59.6n 0 59.633n 1)
 ed1p d1pemf 0 value={1.2 + 0.3 * (2 * v(bit1) - 1)}
 rd1p d1pemf d1p 50
 ed1n d1nemf 0 value={1.2 - 0.3 * (2 * v(bit1) - 1)}
@@ -64,7 +66,7 @@ save v(rfout) v(vdet) v(q) v(cclk) v(s00) v(s11) v(s01) v(lvl) v(done) v(endstop
 * carrier's amplitude as the level search's runs do, where gear lowered the
 * detected step by 15%.
 .options method=trap reltol=1e-3 klu
-tran 0.3p 59.1n 0 0.3p
+tran 0.3p 60.6n 0 0.3p
 wrdata calibrate.txt v(rfout) v(vdet) v(q) v(cclk) v(s00) v(s11) v(s01) v(lvl)
 wrdata codes.txt v(done) v(endstop) v(top) v(l4) v(l3) v(l2) v(l1) v(l0) v(t4) v(t3) v(t2) v(t1) v(t0) v(f4) v(f3) v(f2) v(f1) v(f0) v(g4) v(g3) v(g2) v(g1) v(g0)
 .endc
