@@ -127,8 +127,9 @@ the table keeps the case, its severity, the fix and the test or run that covers 
      - Lowering the output stage's bias compresses code 11.
      - high
      - The output stage keeps a fixed bias; only the drive into stage 1 moves.
-     - own row level_compression from pa_gain at the codes where the loop lands,
-       at every corner.
+     - pa_gain prints the compression at the codes where the loop lands (0.06 dB
+       at tt), run by hand at the four corners and not in CI; p11 and supp00 in
+       tx_levels on the whole circuit at every corner.
    * - DR13
      - A PTAT span reference leaves the slow corners short of eye_step.
      - high
@@ -149,4 +150,7 @@ the table keeps the case, its severity, the fix and the test or run that covers 
      - medium
      - loira_leveldac drives the shunts' gates with an exponential and a linear
        part, so the gain moves by a near constant ratio a code.
-     - own rows level_range and level_step from pa_gain at every corner.
+     - pa_gain prints level_range_db and level_step_max_db (18.1 dB and 0.67 dB at
+       tt), run by hand at the four corners and not in CI; the range falls to 16.5
+       to 17.2 dB at the other corners, which leaves fast_cold out of reach
+       (level_landing, pending).

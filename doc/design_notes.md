@@ -276,7 +276,30 @@ together with less spread in the chain itself.
   Icarus bridge then never left time zero. The pass codes now have a vector of their
   own, so neither passes 32 bits.
 
+- **The trim passes land low.** With the sampler's restore mended, the calibration at
+  tt lands the level code at 4, where the search gives 3 or 4, and both trim passes at
+  code 10 with no end stop (calibrate). Static mission runs want a code near 16
+  (ratio_raw 0.888 at 16 and 0.784 at 10, static runs at level code 4). The held 01
+  level carries the MSB units' turn-off tail from the 11 cycle before it. RFOUT at
+  code 01 falls by 10% over the 01 cycle, and the held (V01 - V00)/(V11 - V00) reads
+  0.135 at trim code 16 where the amplitudes give 0.098. After its switch opens, a
+  unit's middle-node capacitor keeps the top device on, so its current falls as
+  I/(1 + I t/(C VT)), and the detector's own tail adds to it. We expect to mend it with
+  a path that discharges the middle node as the switch opens, or with a settle cycle
+  ahead of the 01 cycle.
+- **The level pass sees the amplifier warm up.** The kit's npn13G2 model carries
+  self-heating with a thermal time constant of about 5 ns (Nx = 1), and stage 1's
+  current follows its base voltage, so after a level code change the gain creeps for
+  several cycles. The first bit's code-10 level rose 20% over the 1.8 ns after it was
+  forced (a calibration deck cut short at 5.5 ns, tt). The static runs of the level
+  search start from the operating point, which holds the thermal state of their code.
+
 ## Benches
+
+- **The calibration bench measured unsettled levels.** It held each final code for
+  0.5 ns after done, and the units' turn-off tails and the drivers' return from the
+  forced path left ratio_cal at 0.704, where static runs at the same codes give 0.784.
+  Each final code now holds for 1 ns.
 
 - **Gear integration damped the carrier.** At a 0.3 ps step, gear lowered the detected
   code-10 step of the whole transmitter by 15% against 0.15 ps and left a slow creep
