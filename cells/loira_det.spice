@@ -56,15 +56,16 @@ xcreplica replica_out gnd cap_cmim w=25u l=25u                  ; 0.94 pF, 0.27 
 
 * STAGE 1
 * Undegenerated pair; its gain is its drop over VT plus the emitter resistance,
-* so a PTAT tail and rppd loads keep it flat over temperature.
+* so a PTAT tail and rppd loads keep it flat over temperature. first_minus carries
+* the Miller capacitance of vdet's device and takes the larger inductor.
 xq1 first_plus balun_out first_tail gnd npn13G2 Nx=1            ; Nx=1, half the load on balun_out of Nx=2
 xq2 first_minus replica_out first_tail gnd npn13G2 Nx=1
 xr1p vcc15 first_plus_peak gnd rppd w=2u l=2.1u                 ; 290 ohm, 0.27 V drop at 27 C
-lpeak1p first_plus_peak first_plus_loss 0.8n                    ; shunt peaking, Q of 10 at 20 GHz
-rpeak1p first_plus_loss first_plus 10
-xr1m vcc15 first_minus_peak gnd rppd w=2u l=2.1u                ; 290 ohm
-lpeak1m first_minus_peak first_minus_loss 0.8n
-rpeak1m first_minus_loss first_minus 10
+lpeak1p first_plus_peak first_plus_loss 1.2n                    ; shunt peaking, Q of 10 at 20 GHz
+rpeak1p first_plus_loss first_plus 7.5
+xr1m vcc15 first_minus_peak gnd rppd w=2u l=2.05u               ; 6 ohm below xr1p, for the larger inductor's loss
+lpeak1m first_minus_peak first_minus_loss 2.2n                  ; Q of 10 at 20 GHz, larger for the Miller load
+rpeak1m first_minus_loss first_minus 13.8
 cw1p first_plus gnd 3f                                          ; wire estimate
 cw1m first_minus gnd 3f                                         ; wire estimate
 cw1t first_tail gnd 3f                                          ; wire estimate
@@ -78,11 +79,14 @@ xrt1base ibias first_tail_base gnd rppd w=1u l=0.5u             ; 200 ohm
 xct1base first_tail_base gnd cap_cmim w=20u l=20u               ; 0.6 pF
 
 * STAGE 2
-* Emitters bridged by 28 ohm, each with its own tail, for linearity at the full
+* Emitters bridged by 12 ohm, each with its own tail, for linearity at the full
 * span; vdet is the collector of the device on first_minus, so it rises with RF.
-xq3 vcc15 first_plus second_plus gnd npn13G2 Nx=2               ; collector to the supply, no Miller load
-xq4 vdet first_minus second_minus gnd npn13G2 Nx=2              ; Nx=2, same emitter resistance as stage 1
-xrbridge second_plus second_minus gnd rppd w=4u l=0.3u          ; 28 ohm
+* Its base-collector capacitance, times the stage's gain, loads first_minus, and at
+* Nx=2 it set most of the detector's rise. Nx=1 halves it, and its larger emitter
+* resistance takes the place of most of the bridge.
+xq3 vcc15 first_plus second_plus gnd npn13G2 Nx=1               ; collector to the supply, no Miller load, matches xq4
+xq4 vdet first_minus second_minus gnd npn13G2 Nx=1              ; Nx=1, half the Miller load on first_minus of Nx=2
+xrbridge second_plus second_minus gnd rppd w=12u l=0.3u         ; 12 ohm, near the gain of Nx=2 with 37 ohm
 cw2p second_plus gnd 3f                                         ; wire estimate
 cw2m second_minus gnd 3f                                        ; wire estimate
 * Nx=10 tails at 1.5 times the reference density, 1.4 mA each at 27 C
@@ -98,8 +102,8 @@ xct2base second_tail_base gnd cap_cmim w=20u l=20u              ; 0.6 pF
 * so the top of the span stays below 1.05 V, while vdet's device keeps its
 * base-collector junction within 0.5 V of forward bias.
 xrup vcc15 output_peak gnd rppd w=2u l=2.56u                    ; 350 ohm
-lpeakout output_peak output_loss 0.64n                          ; shunt peaking, Q of 10 at 20 GHz
-rpeakout output_loss vdet 8
+lpeakout output_peak output_loss 1n                             ; shunt peaking, Q of 10 at 20 GHz
+rpeakout output_loss vdet 6.3
 xrdown vdet gnd gnd rppd w=1u l=3.93u                           ; 1.09 kohm
 cwvdet vdet gnd 5f                                              ; wire estimate
 

@@ -146,6 +146,17 @@ Figures name the bench and corner that gave them; all are from schematics.
 - An Nx = 2 gain pair put enough Miller load on the balun output to slow the rise to
   30 to 38 ps in the block bench; Nx = 1 halves it.
 
+- **vdet's output device set the detector's rise.** Its Nx = 2 base-collector
+  capacitance, forward-biased by about 0.48 V and multiplied by the output stage's
+  gain, loaded first_minus, so that side of stage 1 lagged the other by about 10 ps at
+  tt and more at slow_hot. Stage 2 now uses Nx = 1 devices, whose emitter resistance
+  takes the place of most of the bridge (37 to 12 ohm), and the peaking is retuned
+  (2.2 nH on first_minus, 1.2 nH on first_plus, 1 nH at the output). The detector's
+  own rise went from 22.5 to 15.9 ps at tt and from 33.6 to 20.0 ps at slow_hot at the
+  same current, within 1.1 dB of the old conversion (det_block), and det_step's rise
+  from 52.4 to 42.6 ps at tt and from 69.7 to 58.4 ps at slow_hot. A small current
+  step into the balun output now overshoots by 5% in det_block; the transmitter's own
+  edge removes it in det_step.
 - **The restore charged a parked plate.** In mission mode the coupling capacitor's
   input plate was parked at ground, and the clamp in reset, 2 and 4 um switches into
   2 pF, charged it only part way in the calibrate bench's 1 ns of reset. When sel then
