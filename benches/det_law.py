@@ -20,6 +20,7 @@ RAMP_CYCLES = 10
 SETTLE_CYCLES = 40
 AVERAGE_CYCLES = 20
 STEPS_PER_CYCLE = 70
+RELTOLS = (1e-6, 1e-5, 1e-4)
 
 
 CODE_RANGE = """* DATA
@@ -147,17 +148,18 @@ def levels(a00, a11, header, netlist, folder, reltol):
 def law_error(a00, a11, header, netlist, folder):
     """The law error in dB between the code-00 and code-11 amplitudes.
 
-    At slow_hot a run at a reltol of 1e-6 fails its first time step in the detector's
-    devices, so every run of the set goes again at 1e-5.
+    At slow_hot a run at a reltol of 1e-6, and with the detector's Nx = 1 output
+    stage also at 1e-5, fails its first time step in the detector's devices, so every
+    run of the set goes again at the next looser reltol.
     """
-    for reltol in (1e-6, 1e-5):
+    for reltol in RELTOLS:
         try:
             baseline, outputs, nodes = levels(a00, a11, header, netlist, folder, reltol)
             break
         except top.BenchError as problem:
-            if reltol == 1e-5 or "timestep too small" not in str(problem).lower():
+            if reltol == RELTOLS[-1] or "timestep too small" not in str(problem).lower():
                 raise
-            print(f"# a run at a reltol of {reltol:g} failed, every level runs again at 1e-5")
+            print(f"# a run at a reltol of {reltol:g} failed, every level runs again at a looser one")
     deltas = np.array(outputs) - baseline
     powers = np.array(nodes) ** 2 / (2 * 50)
     return law_error_db(powers, deltas)

@@ -338,8 +338,9 @@ together with less spread in the chain itself.
   baseline was that operating point, so the code-00 step came out 2.4 times too large
   and the law error -3.94 dB (det_law, slow_hot). The baseline is now a run at zero
   amplitude with the same reltol and window as the levels, and all of them go again
-  at 1e-5 when one fails at 1e-6. The law error is -0.08 dB at slow_hot and -0.19 dB
-  at tt.
+  at the next looser reltol when one fails its first time step. With the detector's
+  Nx = 1 output stage, slow_hot fails at 1e-5 too and runs at 1e-4, where the law
+  error is -0.04 dB (det_law, slow_hot); tt gives -0.21 dB.
 - **KLU lost one mismatch sample's operating point.** In core_levels, sample 5 at code
   11 failed its operating point with KLU at the Vbb stack's diodes and ran without
   it. The core bench now uses the default solver.
