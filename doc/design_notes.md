@@ -224,10 +224,10 @@ Figures name the bench and corner that gave them; all are from schematics.
 
 ### Level loop
 
-The level search on the extracted core lands the code-10 span at 77.0 mV with level
-code 4 at tt, 73.7 mV with code 11 at slow_cold and 74.0 mV with code 24 at slow_hot
-(tx_levels, last CI run). At fast_cold even code 0 leaves 242 mV, three times vspan,
-and the detector sits against its headroom. From slow_hot at code 24 to
+The level search on the extracted core lands the code-10 span at 70.8 mV with level
+code 4 at tt, 74.0 mV with code 12 at slow_cold and 73.7 mV with code 25 at slow_hot
+(tx_levels, last CI run). At fast_cold even code 0 leaves 211 mV, almost three times
+vspan, and the detector sits against its headroom. From slow_hot at code 25 to
 fast_cold at code 0 the chain's gain spreads about 20 dB, against the 14 dB the plan
 allowed, and five bits at the plan's largest step of 0.7 dB reach 21.7 dB at most.
 Three attempts at the range, each from pa_gain:
@@ -288,8 +288,8 @@ together with less spread in the chain itself.
   own, so neither passes 32 bits.
 
 - **The trim passes land low.** With the sampler's restore mended, the calibration at
-  tt lands the level code at 4, where the search gives 3 or 4, and both trim passes at
-  code 10 with no end stop (calibrate). Static mission runs want a code near 16
+  tt lands the level code at 4 or 5, where the search gives 3 or 4, and both trim passes
+  at code 10 with no end stop (calibrate, ratio_cal 0.739 with 1 ns final slots). Static mission runs want a code near 16
   (ratio_raw 0.888 at 16 and 0.784 at 10, static runs at level code 4). The held 01
   level carries the MSB units' turn-off tail from the 11 cycle before it. RFOUT at
   code 01 falls by 10% over the 01 cycle, and the held (V01 - V00)/(V11 - V00) reads
@@ -355,32 +355,24 @@ together with less spread in the chain itself.
   cut), because the npn13G2's fT runs from 257 to 491 GHz. A 0.5 dB input pad, 15%
   more amplifier current, 10% more unit current, a PTAT amplifier bias and a reference
   fed from vcc25 each moved it by under 2 dB. The level loop now lands RFOUT at code 11
-  between -2.0 and -0.6 dBm at every corner, but at fast_cold only at level code 0 and
-  with the span still three times too large (see Level loop).
-- **The detected rise is slow at every corner.** det_step gives 49.8 ps at tt on the
-  extracted core (46.5 ps on its schematic) and up to 68 ps at slow_hot, against 45 ps.
-  The drivers' edge (about 35 ps 10-90% on the drawn d1 wire), the units' turn-on
-  through their middle-node capacitors and the detector each take 25 to 35 ps, and at
-  slow_cold the symbols overlap at 10 Gbaud (link step_min_mv -16 mV).
+  between -1.9 and -0.2 dBm at every corner (tx_levels), but at fast_cold only at
+  level code 0 and with the span still almost three times too large (see Level loop).
+- **The detected rise is slow at the corners.** det_step gives 42.6 ps at tt on the
+  extracted core, but 56.5 ps at slow_cold, 58.4 ps at slow_hot and 53.3 ps at
+  fast_cold, against 45 ps. With the detector's own rise down to 13 to 20 ps, the
+  drivers' edge (about 35 ps 10-90% on the drawn d1 wire) and the units' turn-on
+  through their middle-node capacitors take most of it, and at slow_cold the symbols
+  overlap at 10 Gbaud (link step_min_mv -15 mV).
 - **The balun self-heats.** After a 00-to-11 step the detected level creeps up 7.6% over
   12 ns, because the balun devices heat from the rectified current and the replica
   does not.
-- **The whole-circuit benches cost more CPU than CI allows.** With the extracted core
-  (178 MOS, one a finger), the level DAC and the level search ahead of each of the four
-  whole-circuit benches, the last CI run took 260 CPU minutes and 96 minutes of wall
-  time on 8 cores, the link bench about 10 minutes a corner and the calibration bench
-  96 minutes, against 150 minutes for the whole of CI and 40 for the calibration.
-- **The calibration fails in the closed loop.** In the last CI run the calibration
-  bench at tt ended with level code 0, where the code-10 span is 47 mV against vspan's
-  77 mV, and with the trim passes at codes 0 and 1, an end stop each, for a ratio of
-  0.510 (the first cut's was 0.9005). The second pass inverts the decision and swaps
-  the inputs, yet both passes went the same way, so the comparator saw a difference
-  that swapped with swp and outweighed the 01 level's. The rebuilt sampler and the
-  lean comparator pass sampler_offset at tt, whose stand-in search steps vdet from a
-  behavioral source. A run of the sequence's first 11 ns shows why: in the level pass
-  the comparator inputs sit at 0.6 to 0.75 V, where sampler_offset puts them near
-  0.3 V, and held V10 stays 54 to 80 mV above held V00 plus vspan for code-10 spans
-  of 74 to 220 mV, about 35 mV plus a quarter of the span. The comparator decides
-  that difference correctly every time, so the level pass clears every bit. The
-  sampler's restore leaves its follower at another operating point when vdet comes
-  from the detector and sel rises after reset; the fix has not been found.
+- **The whole-circuit benches cost more CPU than CI allows.** Every whole-circuit run
+  costs about 66 s of CPU a simulated nanosecond at a 0.3 ps step, a third of it for
+  the extracted core, whose 186 MOS fingers are each a device where its schematic has
+  76. The level search now takes 1.7 minutes a bench and corner instead of 4.5, and the
+  static runs half their time without KLU, but the calibration bench's 60.6 ns take
+  about 58 minutes against 40, and the whole CI run stays above 150 CPU minutes (the
+  README gives the last run's figures).
+- **The calibration's trim lands low.** The closed loop works since the sampler's
+  plate holds vdet's DC level, but the trim passes end six codes below what static
+  runs want (see Calibration sequence).
