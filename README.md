@@ -33,11 +33,13 @@ simulates its extracted netlist.
 
 Figures come from the last run of `.ci/run` on a clean clone with an empty HOME, which
 ran `make test` and with it `signoff run` on signoff/loira.toml and
-signoff/txcore.toml (CALIBRATION_RUN). loira_txcore is simulated from its extracted
-layout (capacitance only) in every whole-circuit bench, marked extracted; the other
-blocks are simulated from their schematics. Rows are those of the specification as
-locked for this project; the project adds the rows marked own. Pending rows, with
-their best figures and reasons, are in signoff/pending and are printed by every run.
+signoff/txcore.toml (commit 1a8949b). loira.toml ended SIGNOFF OPEN, with every miss
+on the pending list, and txcore.toml ended SIGNOFF PASS. loira_txcore is simulated
+from its extracted layout (capacitance only) in every whole-circuit bench, marked
+extracted; the other blocks are simulated from their schematics. Rows are those of the
+specification as locked for this project; the project adds the rows marked own.
+Pending rows, with their best figures and reasons, are in signoff/pending and are
+printed by every run.
 
 ### Whole transmitter and its blocks
 
@@ -63,8 +65,8 @@ their best figures and reasons, are in signoff/pending and are printed by every 
 | level_offset (own) | sampler_offset.level_offset_mv | -2 to +2 mV | -0.82 | -0.79 | -0.58 | 0.19 | schematic | met |
 | level_offset_hot (own) | sampler_offset.level_offset_mv | -2 to +2 mV, fast_cold at 105 C and -5% supplies | | | | 1.73 | schematic | met |
 | cmp_errors (own) | cmp_decide.wrong | 0 | 0 | 7 | 7 | 0 | schematic | pending (slow corners) |
-| core_supp00 | core_levels.supp00_db | at least 20 dB | CORE_SUPP | | | | extracted | met |
-| core_ratio (own) | core_levels.ratio_raw | at least 0.7 | CORE_RATIO | | | | extracted | met |
+| core_supp00 | core_levels.supp00_db | at least 20 dB | 35.5 | 39.6 | 25.6 | 31.0 | extracted | met |
+| core_ratio (own) | core_levels.ratio_raw | at least 0.7 | 0.869 | 0.937 | 0.947 | 0.850 | extracted | met |
 
 The det_law figure at slow_hot comes from the run at a reltol of 1e-4 that the bench
 falls back on where the detector's first time step fails at 1e-5.
@@ -144,7 +146,28 @@ the lowered Vbb.
 
 ## Bench run times
 
-BENCH_TIMES
+Wall time of each run in the CI run on 8 cores, with up to 8 runs at once, one
+ngspice thread a run; summed, they stand for the CPU time. Each whole-circuit bench
+includes its level search, which takes about 1.7 minutes at tt.
+
+| bench | circuit | minutes at tt | runs | minutes in all |
+|---|---|---|---|---|
+| tx_levels | level search, then loira_top at four static codes | 3.2 | 4 | 13.3 |
+| link | level search, then loira_top, 44 symbols at 10 Gbaud | 6.0 | 4 | 24.6 |
+| det_step | level search, then loira_top, step from 00 to 11 | 2.3 | 4 | 10.0 |
+| det_law | level search, loira_top at 00 and 11, loira_det at a baseline and four levels | 4.6 | 4 | 18.9 |
+| core_levels | extracted loira_txcore with loira_lo and the amplifier's input | 0.6 | 20 | 12.5 |
+| sampler_offset | loira_sampler and loira_cmp, both searches | 0.5 | 21 | 10.5 |
+| startup | loira_top, three ramp orders | 1.4 | 4 | 5.1 |
+| pa_sp and pa_crossed | loira_pa, S-parameters | 0.2 | 5 | 0.9 |
+| cmp_decide | loira_cmp on held inputs | 0.1 | 4 | 0.6 |
+| calibrate | loira_top with loira_cal in d_cosim, 60.6 ns | 51.6 | 1 | 51.6 |
+
+The CI run took 152 CPU minutes (user and system time of every process, as `.ci/run`
+prints it) and 53 minutes of wall time on 8 cores, just over the 150 CPU minutes that
+a CI run may use, and the calibration bench alone took 51.6 against 40
+(doc/design_notes.md, Open). The run before took 260 and 96. The level search's
+shorter runs and the static runs without KLU gave most of the cut.
 
 ## Sign-off
 
