@@ -1,10 +1,10 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import top  # noqa: E402
 
 # The corner gives the transistors, supplies and temperature; the passives take their
 # worst-case models, the crossing that once took mu below 1 at fast_cold.
@@ -31,17 +31,12 @@ def main():
 
     # PA_SP DECK
     # its own include of the level DAC gives way to the listed cells
-    body = [line for line in (ROOT / "benches/pa_sp.sp").read_text().splitlines()[1:]
+    body = [line for line in (top.ROOT / "benches/pa_sp.sp").read_text().splitlines()[1:]
             if not line.lower().startswith(".include")]
     deck = ["* loira_pa stability at the corner with worst-case passives",
             f".include {folder / 'header.spice'}",
             f".include {os.environ['SIGNOFF_NETLIST']}"] + body
-    (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text()
-    if done.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
-        raise RuntimeError(f"ngspice failed in {folder}")
+    text = (top.run(folder, "\n".join(deck) + "\n") / "run.log").read_text()
     found = re.search(r"^mu_min = (\S+)$", text, re.M)
     if not found:
         raise RuntimeError("the deck printed no mu_min")
