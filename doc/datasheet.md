@@ -20,7 +20,7 @@ Temperature -40 to 105 C. Figures are in the README, with the bench and corner o
 | port | direction | level |
 |---|---|---|
 | lo | in | carrier, 0 dBm at 140 GHz from 50 ohm |
-| d1p, d1n, d0p, d0n | in | CML data, 600 mVppd at 1.2 V common mode, 50 ohm to vdd on chip |
+| d1p, d1n, d0p, d0n | in | CML data, 600 mVppd at 1.2 V common mode with 20 ps 20-80% edges, 50 ohm to vdd on chip |
 | sel | in | 1 while the start-up logic forces codes and uses the sampler |
 | frc1, frc0 | in | forced code while sel is 1 |
 | clamp | in | restores the sampler's DC level; high during reset |
@@ -28,7 +28,7 @@ Temperature -40 to 105 C. Figures are in the README, with the bench and corner o
 | swp | in | swaps the comparator inputs in the second pass |
 | lvl | in | high through the level pass: the comparator sees held code 10 against held code 00 plus vspan |
 | cclk | in | comparator strobe, high for one cycle |
-| l4 to l0 | in | amplifier level code, 1.2 V CMOS; each code moves the gain by 0.2 to 0.7 dB |
+| l4 to l0 | in | amplifier level code, 1.2 V CMOS; each code raises the gain by up to 0.7 dB |
 | t4 to t0 | in | LSB trim code, 1.2 V CMOS |
 | q | out | comparator decision, held by an SR latch |
 | rfout | out | 50 ohm single-ended, DC blocked |
@@ -65,3 +65,8 @@ final code is the rounded mean of both. The sequence takes 55 cycles a trial. Th
 parameter TRIALS repeats each comparison and decides by majority. It is 511 by
 default, from the detector's noise in det_noise, which makes the search about 28 us
 long at 1 GHz; the noiseless transistor runs use 1.
+
+The codes are held until the next search, so the output level follows the
+amplifier's gain over temperature. Codes found at slow_cold leave RFOUT at code 11
+below the specification's -6 dBm at slow_hot. Take rst_n low to run the search
+again after the temperature has moved.

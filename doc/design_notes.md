@@ -257,6 +257,16 @@ together with less spread in the chain itself.
 - At slow_hot, pa_gain's fixed tt drive into the codes where slow_hot lands (21 to 31,
   shunts off) compresses code 11 by 0.46 dB. The whole-circuit benches drive the
   amplifier from the extracted core instead; their compression is part of ratio_raw.
+- **Codes found cold miss the output row hot.** The search sets the gain at the
+  temperature where it runs, and the logic then holds its codes. At a fixed level code
+  the chain's gain falls from cold to hot, which the search makes up with level code 25
+  at slow_hot against 12 at slow_cold (tx_levels, last CI run). With slow_cold's codes
+  held (level 12, trim 9) and the chip at slow_hot, RFOUT at code 11 was -6.37 dBm
+  against -6 dBm, and -5.86 dBm at level 13. That run was loira_top in mission mode
+  with the extracted core, the carrier at 0 dBm and the data at 600 mVppd from 50 ohm,
+  RFOUT into 50 ohm and trapezoidal integration at 0.2 ps, made by hand and not in CI.
+  No circuit change is made. The datasheet asks for a new search once the temperature
+  has moved.
 
 ## Reference
 
@@ -362,7 +372,10 @@ together with less spread in the chain itself.
   fast_cold, against 45 ps. With the detector's own rise down to 13 to 20 ps, the
   drivers' edge (about 35 ps 10-90% on the drawn d1 wire) and the units' turn-on
   through their middle-node capacitors take most of it, and at slow_cold the symbols
-  overlap at 10 Gbaud (link step_min_mv -15 mV).
+  overlap at 10 Gbaud (link step_min_mv -15 mV). The rise also follows the data's own
+  edge. With 30 ps 10-90% edges in place of the benches' 20 ps 20-80% (26.7 ps
+  10-90%), det_step gave 44.1 ps at tt (run by hand), so the datasheet gives the edge
+  with the data.
 - **The balun self-heats.** After a 00-to-11 step the detected level creeps up 7.6% over
   12 ns, because the balun devices heat from the rectified current and the replica
   does not.
