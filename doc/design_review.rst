@@ -155,8 +155,8 @@ the table keeps the case, its severity, the fix and the test or run that covers 
        to 17.2 dB at the other corners, which leaves fast_cold out of reach
        (level_landing, pending).
    * - DR16
-     - Codes found at slow_cold and held at slow_hot give RFOUT at code 11 of
-       -6.37 dBm.
+     - Codes found at slow_cold (level 12) and held at slow_hot give RFOUT at code
+       11 of -6.37 dBm.
      - medium
      - The datasheet asks for a new search after the temperature moves.
      - loira_top in mission mode at slow_hot, run by hand.

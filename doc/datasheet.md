@@ -67,6 +67,6 @@ default, from the detector's noise in det_noise, which makes the search about 28
 long at 1 GHz; the noiseless transistor runs use 1.
 
 The codes are held until the next search, so the output level follows the
-amplifier's gain over temperature. Codes found at slow_cold leave RFOUT at code 11
-below the specification's -6 dBm at slow_hot. Take rst_n low to run the search
+amplifier's gain over temperature. Codes found at slow_cold can leave RFOUT at code
+11 below the specification's -6 dBm at slow_hot. Take rst_n low to run the search
 again after the temperature has moved.
