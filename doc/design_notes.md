@@ -384,7 +384,8 @@ together with less spread in the chain itself.
   the extracted core, whose 186 MOS fingers are each a device where its schematic has
   76. The level search now takes 1.7 minutes a bench and corner instead of 4.5, and the
   static runs half their time without KLU, but the calibration bench's 60.6 ns take
-  51.6 minutes against 40, and the last CI run took 152 CPU minutes against 150.
+  about 57 minutes against 40, and the CI run of f77898d took 170.5 CPU minutes
+  against 150 (51.6 and 152 in the run of 1a8949b, on the same circuits).
 - **The calibration's trim lands low.** The closed loop works since the sampler's
   plate holds vdet's DC level, but the trim passes end six codes below what static
   runs want (see Calibration sequence).
