@@ -226,7 +226,7 @@ Figures name the bench and corner that gave them; all are from schematics.
 
 The level search on the extracted core lands the code-10 span at 70.8 mV with level
 code 4 at tt, 74.0 mV with code 12 at slow_cold and 73.7 mV with code 25 at slow_hot
-(tx_levels, last CI run). At fast_cold even code 0 leaves 211 mV, almost three times
+(tx_levels, CI run of c5cf471). At fast_cold even code 0 leaves 211 mV, almost three times
 vspan, and the detector sits against its headroom. From slow_hot at code 25 to
 fast_cold at code 0 the chain's gain spreads about 20 dB, against the 14 dB the plan
 allowed, and five bits at the plan's largest step of 0.7 dB reach 21.7 dB at most.
@@ -260,7 +260,7 @@ together with less spread in the chain itself.
 - **Codes found cold miss the output row hot.** The search sets the gain at the
   temperature where it runs, and the logic then holds its codes. At a fixed level code
   the chain's gain falls from cold to hot, which the search makes up with level code 25
-  at slow_hot against 12 at slow_cold (tx_levels, last CI run). With slow_cold's codes
+  at slow_hot against 12 at slow_cold (tx_levels, CI run of c5cf471). With slow_cold's codes
   held (level 12, trim 9) and the chip at slow_hot, RFOUT at code 11 was -6.37 dBm
   against -6 dBm, and -5.86 dBm at level 13. That run was loira_top in mission mode
   with the extracted core, the carrier at 0 dBm and the data at 600 mVppd from 50 ohm,
