@@ -116,14 +116,24 @@ def variant_name(element):
     return f"{TOP}_{element.kind}_{re.sub(r'[^A-Za-z0-9]+', '_', text)}"
 
 
+def kit_environment(folder):
+    """KLayout with the kit's PCells, and a temporary folder of this build's own.
+
+    The kit's PCell library writes each preprocessed module to a fixed name in the
+    temporary folder and deletes it after loading, so two builds that share /tmp can
+    delete each other's file."""
+    for name in ("klayout_home", "tmp"):
+        (folder / name).mkdir(parents=True, exist_ok=True)
+    return dict(os.environ, KLAYOUT_PATH=str(KIT), KLAYOUT_HOME=str(folder / "klayout_home"), TMPDIR=str(folder / "tmp"))
+
+
 def make_pcells(elements, folder):
     """Each variant generated once in KLayout, as a gdstk cell by its name."""
     variants = {variant_name(one): (one.kind, pcell_params(one)) for one in elements}
     spec, gds = folder / "pcells.json", folder / "pcells.gds"
     spec.write_text(json.dumps(variants, indent=1, sort_keys=True))
     gds.unlink(missing_ok=True)
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT), KLAYOUT_HOME=str(folder / "klayout_home"))
-    (folder / "klayout_home").mkdir(exist_ok=True)
+    environment = kit_environment(folder)
     run = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "pcells.py"), "-rd", f"spec={spec}", "-rd", f"out={gds}"],
                          env=environment, capture_output=True, text=True)
     if run.returncode or not gds.exists():
@@ -750,7 +760,7 @@ def all_elements(subcircuits):
 
 
 def snapshot(gds, png, folder):
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT), KLAYOUT_HOME=str(folder / "klayout_home"))
+    environment = kit_environment(folder)
     run = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "snapshot.py"), "-rd", f"gds={gds}", "-rd", f"png={png}",
                           "-rd", "width_px=1600"], env=environment, capture_output=True, text=True)
     if run.returncode or not Path(png).exists():

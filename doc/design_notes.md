@@ -315,6 +315,16 @@ together with less spread in the chain itself.
   forced (a calibration deck cut short at 5.5 ns, tt). The static runs of the level
   search start from the operating point, which holds the thermal state of their code.
 
+## Layout
+
+- **Two layout builds at once could break each other.** The kit's PCell library writes
+  each module it preprocesses to one fixed name in the temporary folder and deletes it
+  once loaded. signoff builds the core for its two planted faults at the same time, and
+  in the CI run of c6ab881 one build found rfcmim_code_pre.py already gone and failed.
+  Eight KLayout starts at once with the kit's library, eight times over (run by hand),
+  failed 9 times in 64 with a shared /tmp and none in 64 with a folder each. The layout
+  script now gives KLayout a temporary folder inside its own build folder.
+
 ## Benches
 
 - **The calibration bench measured unsettled levels.** It held each final code for
