@@ -394,9 +394,10 @@ together with less spread in the chain itself.
   the extracted core, whose 186 MOS fingers are each a device where its schematic has
   76. The level search now takes 1.7 minutes a bench and corner instead of 4.5, and the
   static runs half their time without KLU, but the calibration bench's 60.6 ns take
-  about 46 minutes against 40 in the CI run of 793d1c6, which took 138.3 CPU minutes.
-  On the same circuits the runs of 1a8949b, f77898d and c5cf471 took 152, 170.5 and
-  176.0 CPU minutes, so the whole run has no safe margin under 150 either.
+  about 68 minutes against 40 in the CI run of 14d0f9f, which took 188.4 CPU minutes.
+  On the same circuits the runs of 1a8949b, f77898d, c5cf471 and 793d1c6 took 152,
+  170.5, 176.0 and 138.3 CPU minutes, so the whole run is over 150 on all but the
+  fastest machine.
 - **The calibration's trim lands low.** The closed loop works since the sampler's
   plate holds vdet's DC level, but the trim passes end six codes below what static
   runs want (see Calibration sequence).
