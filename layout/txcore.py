@@ -291,9 +291,9 @@ def mos_part(name, cell, kind):
     shapes.via(1, body_x, tie_y)
     shapes.pin("b", body_x, tie_y)
     top = finger_top + 1.6
-    if well and finger_top > 18.0:
-        # a second tie above the gates keeps every point of a tall finger within the
-        # 20 um that the latch-up rule allows
+    if finger_top > 18.0:
+        # a second tie above the gates brings the upper part of a tall finger within
+        # the 20 um of a tie that the latch-up rules allow
         top_tie = finger_top + 2.6
         tap(shapes, body_x - 0.35, right + 0.3, top_tie, well)
         top = top_tie + 1.0

@@ -94,6 +94,12 @@ Figures name the bench and corner that gave them; all are from schematics.
   the hub, level and bias-feed mirrors with 50 um fingers, and DRC found their far
   ends more than 20 um from the only well tie (LU.a). Each tall hv PMOS now has a tie
   above its gates as well as below, with fingers of 25 to 34 um.
+- **Tall nmos fingers need a substrate tie at both ends.** LU.b allows 20 um from any
+  part of N+ Activ to a substrate tie. The driver's tail nmos have 32 um fingers, and a
+  tie below alone leaves their upper parts out of reach. The kit's deck flags only a
+  shape that no tie reaches anywhere, so it does not see this. Every MOS with fingers
+  over 18 um has a tie above its gates as well as below, and a unit test measures each
+  part of N+ Activ against the rule.
 - **The forced pair loaded the outputs.** Two output pairs put 40 fF of drain on each
   switch base and the driver edge took 45 ps. Moving the forced pair into the
   preamplifier cut the edge to 32 ps.
