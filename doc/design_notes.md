@@ -95,11 +95,11 @@ Figures name the bench and corner that gave them; all are from schematics.
   ends more than 20 um from the only well tie (LU.a). Each tall hv PMOS now has a tie
   above its gates as well as below, with fingers of 25 to 34 um.
 - **Tall nmos fingers need a substrate tie at both ends.** LU.b allows 20 um from any
-  part of N+ Activ to a substrate tie. The driver's tail nmos have 32 um fingers, and a
-  tie below alone leaves their upper parts out of reach. The kit's deck flags only a
-  shape that no tie reaches anywhere, so it does not see this. Every MOS with fingers
-  over 18 um has a tie above its gates as well as below, and a unit test measures each
-  part of N+ Activ against the rule.
+  part of N+ Activ to a substrate tie. The driver's tail nmos have 32 and 40 um
+  fingers, and a tie below alone leaves their upper parts out of reach. The kit's deck
+  flags only a shape that no tie reaches anywhere, so it does not see this. Every MOS
+  with fingers over 18 um has a tie above its gates as well as below, and a unit test
+  measures each part of N+ Activ against the rule.
 - **The forced pair loaded the outputs.** Two output pairs put 40 fF of drain on each
   switch base and the driver edge took 45 ps. Moving the forced pair into the
   preamplifier cut the edge to 32 ps.
@@ -305,7 +305,7 @@ together with less spread in the chain itself.
 
 - **The trim passes land low.** With the sampler's restore mended, the calibration at
   tt lands the level code at 4 or 5, where the search gives 3 or 4, and both trim passes
-  at code 10 with no end stop (calibrate, ratio_cal 0.739 with 1 ns final slots). Static mission runs want a code near 16
+  at code 10 with no end stop (calibrate, ratio_cal 0.738 with 1 ns final slots). Static mission runs want a code near 16
   (ratio_raw 0.888 at 16 and 0.784 at 10, static runs at level code 4). The held 01
   level carries the MSB units' turn-off tail from the 11 cycle before it. RFOUT at
   code 01 falls by 10% over the 01 cycle, and the held (V01 - V00)/(V11 - V00) reads
@@ -401,8 +401,9 @@ together with less spread in the chain itself.
   76. The level search now takes 1.7 minutes a bench and corner instead of 4.5, and the
   static runs half their time without KLU, but the calibration bench's 60.6 ns take
   about 68 minutes against 40 in the CI run of 14d0f9f, which took 188.4 CPU minutes.
-  On the same circuits the runs of 1a8949b, f77898d, c5cf471 and 793d1c6 took 152,
-  170.5, 176.0 and 138.3 CPU minutes, so the whole run is over 150 on all but the
+  On the same benches the runs of 1a8949b, f77898d, c5cf471 and 793d1c6 took 152,
+  170.5, 176.0 and 138.3 CPU minutes, and the run of 9d72855 took 90.6 with about 27
+  minutes for the calibration bench, so the whole run is over 150 on all but the
   fastest machine.
 - **The calibration's trim lands low.** The closed loop works since the sampler's
   plate holds vdet's DC level, but the trim passes end six codes below what static
